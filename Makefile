@@ -4,14 +4,17 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sizing cosim synth wireloads test signoff clean
+.PHONY: all gmid sizing cosim synth wireloads test signoff clock clean
 
 all: gmid sizing cosim synth
 
 # gm/ID tables
+# typical at 27 C, slow at -20 C and fast at 85 C for the headroom and range checks
 gmid: $(BUILD)/gmid/.done
 $(BUILD)/gmid/.done: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
+	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid/ss_m20 --corner ss --temp -20
+	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid/ff_85 --corner ff --temp 85
 	touch $@
 
 # Sizing reports, one per block
@@ -22,14 +25,37 @@ $(BUILD)/sizing/%.txt: sizing/%.py $(BUILD)/gmid/.done dighop/gmid.py
 	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
 
 # Sequencer co-simulation library for d_cosim (Verilator)
-cosim:
+# vlnggen names the library after the first source ending in .v, so the SystemVerilog is
+# copied under that name and Verilator is told with -sv. --x-initial-edge lets EN held low
+# from time zero reset the LFSR, which Verilator would otherwise not see as an edge.
+COSIM := $(BUILD)/cosim
+cosim: $(COSIM)/sequencer_cosim.so
+$(COSIM)/sequencer_cosim.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	cp rtl/sequencer_cosim.sv $(COSIM)/sequencer_cosim.v
+	cp rtl/sequencer.sv $(COSIM)/sequencer.v
+	cd $(COSIM) && ngspice vlnggen -- -sv --x-initial-edge --top-module sequencer_cosim sequencer_cosim.v sequencer.v \
+	    > vlnggen.log 2>&1 || (tail -20 vlnggen.log; false)
+	@test -f $@ || (tail -20 $(COSIM)/vlnggen.log; echo "vlnggen made no $@"; false)
 
 # Sequencer in sky130_fd_sc_hd cells, as transistors
-synth:
+SEQUENCER := $(BUILD)/sequencer
+synth: $(SEQUENCER)/sequencer_hd.spice
+$(SEQUENCER)/sequencer_hd.v: rtl/sequencer.sv tools/synth_sequencer.ys
+	@mkdir -p $(dir $@)
+	yosys -q -l $(SEQUENCER)/yosys.log -s tools/synth_sequencer.ys
+$(SEQUENCER)/sequencer_hd.spice: $(SEQUENCER)/sequencer_hd.v tools/hd2spice.py
+	$(PYTHON) tools/hd2spice.py $< --out $@ --name sequencer_hd \
+	    --ports VDD VSS CLK EN FIXED T6 T5 T4 T3 T2 T1 T0
 
 wireloads:
 	$(PYTHON) tools/wireload.py --check spice/vtoi.spice spice/dac.spice spice/comp_hi.spice \
 	    spice/comp_lo.spice spice/control.spice spice/bank.spice
+
+# Whole clock at typical, then every period with its code
+clock: all
+	signoff sim signoff/dighop.toml clock --corner tt
+	$(PYTHON) -m dighop.periods $(BUILD)/signoff/dighop.sim.clock/spec/clock/tt/clock.txt
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,54 @@
+* DIGHOP clock bench: whole clock, 16 fixed, 40 hopping and 16 fixed periods after EN rises
+* EN rises at 0.5 us. The first 6 us after it are the clock's start-up (the DAC's 55 pF gate
+* bus settling), which the startup row judges; the judged segments follow (dighop/benches/clock.py).
+* Timed for the slowest corner (about 510 ns a period at trim code 16), so faster corners
+* give more periods in each segment: FIXED falls at 15 us and rises at 38 us.
+
+.include $ROOT/spice/dighop_core.spice
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10k
+
+* pins through their drivers
+Ven en_src 0 pwl(0 0 0.5u 0 0.5005u {vdd})
+Ren en_src en 1k
+Vfixed fixed_src 0 pwl(0 {vdd} 15u {vdd} 15.0005u 0 38u 0 38.0005u {vdd})
+Rfixed fixed_src fixed 1k
+Cfixed fixed 0 5f
+Vtrim_high trim_high 0 {vdd}
+Vtrim_low trim_low 0 0
+Rtrim4 trim_high trim4 1k
+Rtrim3 trim_low trim3 1k
+Rtrim2 trim_low trim2 1k
+Rtrim1 trim_low trim1 1k
+Rtrim0 trim_low trim0 1k
+
+* clock under test, CLK into the converter's controller
+Xcore vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis clk dighop_core
+Cclk clk 0 0.5p
+
+* sequencer, co-simulated
+Aseq_in [dis en fixed] [seq_clk seq_en seq_fixed] seq_adc
+.model seq_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+Aseq [seq_fixed seq_en seq_clk] [seq_t6 seq_t5 seq_t4 seq_t3 seq_t2 seq_t1 seq_t0] seq_cosim
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=400p
+Aseq_out [seq_t6 seq_t5 seq_t4 seq_t3 seq_t2 seq_t1 seq_t0] [t6_drv t5_drv t4_drv t3_drv t2_drv t1_drv t0_drv] seq_dac
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+Rt6 t6_drv t6 2k
+Rt5 t5_drv t5 2k
+Rt4 t4_drv t4 2k
+Rt3 t3_drv t3 2k
+Rt2 t2_drv t2 2k
+Rt1 t1_drv t1 2k
+Rt0 t0_drv t0 2k
+
+.control
+save v(clk) v(dis) v(en) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+tran 1n 47u
+set wr_singlescale
+set wr_vecnames
+wrdata clock.txt v(clk) v(dis) v(en) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+.endc
+.end

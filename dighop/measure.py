@@ -1,0 +1,81 @@
+"""Figures of the whole-clock benches: code steps, hop periods, supply current, start-up."""
+import numpy as np
+
+from dighop import clock
+
+FIXED_CODE = 3
+
+
+def step_ratios(periods):
+    """Each period step against its nominal, for codes 0..6 against the next code up.
+
+    The nominal steps are those of the hop frequencies, scaled to the measured code-3
+    period, which is what a trim to 2.5 MHz would set. A step of the wrong sign gives a
+    negative ratio.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (clock.CODES,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError(f"expected eight positive periods, got {periods}")
+    scale = periods[FIXED_CODE] * clock.frequency_mhz(FIXED_CODE)
+    ratios = []
+    for code in range(clock.CODES - 1):
+        nominal = scale * (1 / clock.frequency_mhz(code) - 1 / clock.frequency_mhz(code + 1))
+        ratios.append((periods[code] - periods[code + 1]) / nominal)
+    return np.array(ratios)
+
+
+def hop_ratio(hop_lengths, reference_lengths):
+    """Shortest hop period against the mean period of the copy held at code 7."""
+    hop_lengths = np.asarray(hop_lengths, dtype=float)
+    reference_lengths = np.asarray(reference_lengths, dtype=float)
+    if hop_lengths.size == 0 or reference_lengths.size == 0:
+        raise ValueError("no periods")
+    return float(hop_lengths.min() / reference_lengths.mean())
+
+
+def codes_visited(codes):
+    """Distinct valid codes in a run; a period with no valid code fails the run."""
+    if any(code is None for code in codes):
+        raise ValueError("a period has no valid thermometer code")
+    return len(set(codes))
+
+
+def mean_over(time, value, start, end):
+    """Time average of a waveform between two instants, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(f"window {start}..{end} is outside the waveform")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (end - start))
+
+
+def settle_time(starts, lengths, codes, tolerance=0.02, tail=0.5):
+    """Start of the first period from which every period is within a tolerance of its code's
+    mean over the last part of the run, once the code has changed at least once.
+
+    Returns None when the clock never settles or never hops.
+    """
+    starts = np.asarray(starts, dtype=float)
+    lengths = np.asarray(lengths, dtype=float)
+    if not len(starts) == len(lengths) == len(codes) or len(starts) < 4:
+        raise ValueError("starts, lengths and codes must be equal and hold four periods or more")
+    if any(code is None for code in codes):
+        return None
+    last = int(len(lengths) * (1 - tail))
+    means = {}
+    for code in set(codes[last:]):
+        means[code] = np.mean([lengths[k] for k in range(last, len(lengths)) if codes[k] == code])
+    good = [code in means and abs(lengths[k] / means[code] - 1) <= tolerance
+            for k, code in enumerate(codes)]
+    first_good = None
+    for k in range(len(good) - 1, -1, -1):
+        if not good[k]:
+            break
+        first_good = k
+    changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
+    if first_good is None or not changes:
+        return None
+    return float(max(starts[first_good], starts[changes[0]]))

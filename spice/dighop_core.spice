@@ -1,0 +1,19 @@
+* DIGHOP core: the analog blocks of the clock
+.subckt dighop_core VDD VSS VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T6 T5 T4 T3 T2 T1 T0 DIS CLK
+
+* bias, V-to-I, ladder
+Xvtoi VDD VSS VREF EN NB PB VH VL VLH vtoi
+
+* trimmed charge current and its discharge twin
+Xdac VDD VSS NB EN DIS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SAW dac
+
+* thresholds
+Xhi VDD VSS SAW VH NB SET comp_hi
+Xlo VDD VSS SAW VL PB RST comp_lo
+
+* latch and clock out
+Xcontrol VDD VSS EN SET RST SAW DIS CLK control
+
+* timing capacitor
+Xbank VDD VSS SAW VLH DIS T6 T5 T4 T3 T2 T1 T0 bank
+.ends dighop_core

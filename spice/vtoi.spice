@@ -1,0 +1,196 @@
+* DIGHOP V-to-I converter, bias outputs and threshold ladder
+
+.subckt vtoi VDD VSS VREF EN NB PB VH VL VLH
+* EN inverter
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, static
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter, static
+
+* op-amp, first stage
+XM1 D1 VR TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pair, gm/ID 20 at 1 uA
+XM2 PG VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pair, gm/ID 20 at 1 uA
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, lvt for headroom at ss and -20 C
+XM4 PG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, mirror of XM3
+XM5 TAIL NBF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 uA from NB
+
+* tail bias filter
+* The tail and the copy form a positive loop of gain near one through NB. Filtering the
+* tail's gate keeps that loop out of the V-to-I loop's crossover and gain margin.
+XRF NB NBF VSS sky130_fd_pr__res_high_po w=0.69 l=2119 ; 1 MOhm
+XCF NBF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
+
+* filter bypass while the loop slews: with the tail on NBF the loop starts at the filter's pace
+* (5 us). XDP copies the first stage's load, so it carries 0.5 uA once VR has reached VREF and
+* nothing while D1 sits at VDD; against XDN's 0.25 uA it flips DET, and FAST shorts XRF until then.
+XDP DET D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of XM3, 0.5 uA once settled
+XDN DET NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.25 uA from NB, trips at half the load current
+XDE DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DET low while EN is low, no floating inverter
+XFP FAST DET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter, minimum
+XFN FAST DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter, minimum
+XFS NB FAST NBF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shorts XRF while the loop slews
+
+* reference PMOS and R_vi
+XMR VR PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; second stage, 2 uA, L=4 against DIBL
+XRVI VR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1270.9 ; 600 kOhm
+
+* Miller compensation
+XRZ PG CZ VSS sky130_fd_pr__res_high_po w=0.69 l=120 ; 57 kOhm, about 1.5/gm of XMR
+XCC CZ VR sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
+
+* bias outputs
+XMC NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; copy, 1 uA
+XMN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NB diode, 1 uA
+XMPN PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; 1 uA into the PB diode, W trimmed for its higher V_DS
+XMP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PB diode, 1 uA
+
+* start-up
+* XMSU pulls PG low while NB carries no current, which wakes the tail through the copy.
+* The weak pull-up is a stack of four L=7.9 devices: the kit's W=0.42, L=8..20 bin stops
+* ngspice at ss with a negative Pclm.
+XMS1 START ENB SU1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, 0.3 uA
+XMS4 SU1 ENB SU2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XMS5 SU2 ENB SU3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XMS6 SU3 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XMS2 START NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks up to 2 uA once running
+XMS3 START ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds START low while EN is low
+XMSU PG START VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start-up kick, off (V_GS ~10 mV) once running
+
+* power-down
+XMPG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
+XMPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
+XMNB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
+
+* threshold ladder, 1 uA from VREF
+XRT1 VREF LT VSS sky130_fd_pr__res_high_po w=0.69 l=372 ; 176 kOhm
+XRT2 LT VH VSS sky130_fd_pr__res_generic_nd w=1 l=202.5 ; 24 kOhm n-diffusion, 5% of the string, offsets R_vi's TC
+XRM VH VL VSS sky130_fd_pr__res_high_po w=0.69 l=1482.9 ; 700 kOhm
+XRB1 VL LB1 VSS sky130_fd_pr__res_high_po w=0.69 l=558.6 ; 264 kOhm
+XRB2 LB1 LB VSS sky130_fd_pr__res_generic_nd w=1 l=303.8 ; 36 kOhm n-diffusion, 5% of the string, offsets R_vi's TC
+XMLS LB EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the ladder while EN is low, ~0.5 kOhm on
+
+* hold divider, the same string without the VH tap
+XRH1 VREF HT VSS sky130_fd_pr__res_high_po w=0.69 l=372 ; copy of XRT1
+XRH2 HT HM VSS sky130_fd_pr__res_generic_nd w=1 l=202.5 ; copy of XRT2
+XRH3 HM VLH VSS sky130_fd_pr__res_high_po w=0.69 l=1482.9 ; copy of XRM
+XRH4 VLH HB1 VSS sky130_fd_pr__res_high_po w=0.69 l=558.6 ; copy of XRB1
+XRH5 HB1 HB VSS sky130_fd_pr__res_generic_nd w=1 l=303.8 ; copy of XRB2
+XMHS HB EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMLS
+
+* tap bypass
+XCH VH VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF, settles in 0.1 us after EN
+XCL VL VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF, settles in 0.1 us after EN
+XCLH VLH VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF, takes the charge of returning units
+
+* wire loads
+Cw_CZ CZ VSS 2f
+Cw_D1 D1 VSS 3.5f
+Cw_DET DET VSS 3.5f
+Cw_EN EN VSS 4f
+Cw_ENB ENB VSS 5.5f
+Cw_FAST FAST VSS 2.5f
+Cw_HB HB VSS 2f
+Cw_HB1 HB1 VSS 2f
+Cw_HM HM VSS 2f
+Cw_HT HT VSS 2f
+Cw_LB LB VSS 2f
+Cw_LB1 LB1 VSS 2f
+Cw_LT LT VSS 2f
+Cw_NB NB VSS 5.5f
+Cw_NBF NBF VSS 3f
+Cw_PB PB VSS 3f
+Cw_PG PG VSS 4.5f
+Cw_START START VSS 3f
+Cw_SU1 SU1 VSS 2f
+Cw_SU2 SU2 VSS 2f
+Cw_SU3 SU3 VSS 2f
+Cw_TAIL TAIL VSS 2.5f
+Cw_VH VH VSS 2.5f
+Cw_VL VL VSS 2.5f
+Cw_VLH VLH VSS 2.5f
+Cw_VR VR VSS 3f
+Cw_VREF VREF VSS 2.5f
+.ends vtoi
+
+* Copy of vtoi for the loop-gain testbench, with PG split into the drains of the op-amp's
+* output (PGO) and everything that PG drives (PGI). Every loop in the block passes there:
+* the V-to-I loop, the local loop through the Miller capacitor and the tail's loop through
+* NB, so the open circuit holds no loop of its own. It must match vtoi line for line apart
+* from the ladder, which tests/test_vtoi_loop.py checks.
+.subckt vtoi_open VDD VSS VREF EN NB PB PGO PGI
+* EN inverter
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, static
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter, static
+
+* op-amp, first stage
+XM1 D1 VR TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pair, gm/ID 20 at 1 uA
+XM2 PGO VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pair, gm/ID 20 at 1 uA
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, lvt for headroom at ss and -20 C
+XM4 PGO D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, mirror of XM3
+XM5 TAIL NBF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 uA from NB
+
+* tail bias filter
+* The tail and the copy form a positive loop of gain near one through NB. Filtering the
+* tail's gate keeps that loop out of the V-to-I loop's crossover and gain margin.
+XRF NB NBF VSS sky130_fd_pr__res_high_po w=0.69 l=2119 ; 1 MOhm
+XCF NBF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
+
+* filter bypass while the loop slews: with the tail on NBF the loop starts at the filter's pace
+* (5 us). XDP copies the first stage's load, so it carries 0.5 uA once VR has reached VREF and
+* nothing while D1 sits at VDD; against XDN's 0.25 uA it flips DET, and FAST shorts XRF until then.
+XDP DET D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of XM3, 0.5 uA once settled
+XDN DET NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.25 uA from NB, trips at half the load current
+XDE DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DET low while EN is low, no floating inverter
+XFP FAST DET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter, minimum
+XFN FAST DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter, minimum
+XFS NB FAST NBF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shorts XRF while the loop slews
+
+* reference PMOS and R_vi
+XMR VR PGI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; second stage, 2 uA, L=4 against DIBL
+XRVI VR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1270.9 ; 600 kOhm
+
+* Miller compensation
+XRZ PGI CZ VSS sky130_fd_pr__res_high_po w=0.69 l=120 ; 57 kOhm, about 1.5/gm of XMR
+XCC CZ VR sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
+
+* bias outputs
+XMC NB PGI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; copy, 1 uA
+XMN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NB diode, 1 uA
+XMPN PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; 1 uA into the PB diode, W trimmed for its higher V_DS
+XMP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PB diode, 1 uA
+
+* start-up
+* XMSU pulls PG low while NB carries no current, which wakes the tail through the copy.
+* The weak pull-up is a stack of four L=7.9 devices: the kit's W=0.42, L=8..20 bin stops
+* ngspice at ss with a negative Pclm.
+XMS1 START ENB SU1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, 0.3 uA
+XMS4 SU1 ENB SU2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XMS5 SU2 ENB SU3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XMS6 SU3 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XMS2 START NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks up to 2 uA once running
+XMS3 START ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds START low while EN is low
+XMSU PGO START VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start-up kick, off (V_GS ~10 mV) once running
+
+* power-down
+XMPG PGO EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
+XMPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
+XMNB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
+
+* wire loads
+Cw_CZ CZ VSS 2f
+Cw_D1 D1 VSS 3.5f
+Cw_DET DET VSS 3.5f
+Cw_EN EN VSS 3f
+Cw_ENB ENB VSS 5.5f
+Cw_FAST FAST VSS 2.5f
+Cw_NB NB VSS 5.5f
+Cw_NBF NBF VSS 3f
+Cw_PB PB VSS 3f
+Cw_PGI PGI VSS 2.5f
+Cw_PGO PGO VSS 3f
+Cw_START START VSS 3f
+Cw_SU1 SU1 VSS 2f
+Cw_SU2 SU2 VSS 2f
+Cw_SU3 SU3 VSS 2f
+Cw_TAIL TAIL VSS 2.5f
+Cw_VR VR VSS 3f
+Cw_VREF VREF VSS 1.5f
+.ends vtoi_open
