@@ -1,18 +1,16 @@
-* DIGHOP hop bench: 128 hops from the reset seed, beside a copy held at code 7
-* Timed for the slowest corner (about 500 ns a hop period at trim code 16).
+* DIGHOP hop bench: 128 hops from the reset seed (run by dighop/benches/hop.py)
+* Timed for the slowest corner, about 500 ns a hop period at trim code 16.
 
 .include $ROOT/spice/dighop_core.spice
 
-* supplies and references, one 10 kOhm source each
+* supplies and reference
 Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 10k
-Rref_held vref_src vref_held 10k
 
 * pins through their drivers
 Ven en_src 0 pwl(0 0 0.5u 0 0.5005u {vdd})
 Ren en_src en 1k
-Ren_held en_src en_held 1k
 Vlow low 0 0
 Vhigh high 0 {vdd}
 Rfixed low fixed 1k
@@ -25,10 +23,6 @@ Rtrim0 low trim0 1k
 * hopping clock
 Xhop vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis clk dighop_core
 Cclk clk 0 0.5p
-
-* copy held at code 7, every unit off
-Xheld vdd 0 vref_held en_held trim4 trim3 trim2 trim1 trim0 low low low low low low low dis_held clk_held dighop_core
-Cclk_held clk_held 0 0.5p
 
 * sequencer, co-simulated
 Aseq_in [dis en fixed] [seq_clk seq_en seq_fixed] seq_adc
@@ -46,10 +40,10 @@ Rt1 t1_drv t1 2k
 Rt0 t0_drv t0 2k
 
 .control
-save v(clk) v(dis) v(fixed) v(clk_held) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 1n 66u
+save v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+tran 1n 76u
 set wr_singlescale
 set wr_vecnames
-wrdata hop.txt v(clk) v(dis) v(fixed) v(clk_held) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+wrdata hop.txt v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .endc
 .end

@@ -1,39 +1,46 @@
-* DIGHOP jitter: noise of both comparators at their trip points, .noise estimate
+* DIGHOP jitter deck: comparator noise at the trip points and the code-0 slope (run by dighop/benches/jitter.py)
+
+.param trim_code=16
 .option sparse
 
 * supplies and reference
 Vdd vdd 0 {vdd}
-Vref ref_source 0 {vref}
-Rref ref_source vref 10k
-Ven en 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10k
 
-* bias and thresholds
+* pins through their drivers, TRIM from the code's bits
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vtrim4 trim4_src 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
+Vtrim3 trim3_src 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+Vtrim2 trim2_src 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+Vtrim1 trim1_src 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+Vtrim0 trim0_src 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+Rtrim4 trim4_src trim4 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim0 trim0_src trim0 1k
+
+* core, charging at code 0, with SAW held by Vsaw
 Xvtoi vdd 0 vref en nb pb vh vl vlh vtoi
+Xdac vdd 0 nb en 0 trim4 trim3 trim2 trim1 trim0 saw dac
+Xhi vdd 0 saw vh nb set comp_hi
+Xlo vdd 0 saw vl pb rst comp_lo
+Xbank vdd 0 saw vlh 0 vdd vdd vdd vdd vdd vdd vdd bank
+Vsaw saw 0 dc 0.65 ac 1
 
-* comparators, each with its own SAW source, loaded by the latch
-Vhigh saw_high 0 dc 1.0 ac 1
-Xhigh vdd 0 saw_high vh nb set comp_hi
-Vlow saw_low 0 dc 0.3 ac 1
-Xlow vdd 0 saw_low vl pb rst comp_lo
-Vidle idle 0 0.65
-Xcontrol vdd 0 en set rst idle dis clk control
-Cdis dis 0 100f
-Cclk clk 0 0.5p
-
-* latch thresholds, measured on a second latch with its inputs driven
-Vset_test set_test 0 0
-Vreset_test reset_test 0 {vdd}
-Xthreshold vdd 0 en set_test reset_test idle dis_test clk_test control
-Cdis_test dis_test 0 100f
-Cclk_test clk_test 0 0.5p
-
-* charge current at trim code 16 into a held SAW
-Xdac vdd 0 nb en 0 vdd 0 0 0 0 saw_dac dac
-Vsaw_dac saw_dac 0 0.65
-
-* bank at code 0, every unit on
-Xbank vdd 0 saw_bank vlh 0 vdd vdd vdd vdd vdd vdd vdd bank
-Vsaw_bank saw_bank 0 dc 0.65 ac 1
+* latch loads
+* Each comparator drives a latch whose other input holds the state before its trip (RST high
+* keeps hold low, SET high keeps set_n low). The latch then acts as a plain gate at its
+* threshold and cannot regenerate in the small-signal analyses.
+Xload_high vdd 0 en set vdd saw dis_high clk_high control
+Xload_low vdd 0 en vdd rst idle dis_low clk_low control
+Vidle idle 0 0
+Cdis_high dis_high 0 100f
+Cclk_high clk_high 0 0.5p
+Cdis_low dis_low 0 100f
+Cclk_low clk_low 0 0.5p
 
 .control
 set wr_singlescale
@@ -41,59 +48,69 @@ set wr_vecnames
 option sparse
 
 op
-let supply = v(vdd)
-set supply = $&supply
-echo "VH and VL from the ladder:"
-print v(vh) v(vl) v(nb) v(pb)
+wrdata bias.txt v(vh) v(vl) v(nb) v(pb)
+let high_start = v(vh) - 40m
+let high_stop = v(vh) + 40m
+let low_start = v(vl) - 20m
+let low_stop = v(vl) + 100m
+set high_start = $&high_start
+set high_stop = $&high_stop
+set low_start = $&low_start
+set low_stop = $&low_stop
 
-* latch thresholds, where each NOR's output equals its driven input
-* Every DC point of the vtoi cell goes through gmin stepping under signoff's settings, so the
-* sweeps are kept short: 10 mV over the middle of the supply for the latch, and for each
-* comparator a 2 mV sweep to find its trip and a 10 uV sweep of 2 mV around it.
-dc Vset_test 0.5 1.3 10m
-wrdata latch_set.txt v(xthreshold.set_n)
-meas dc set_threshold when v(xthreshold.set_n)=v(set_test)
-set set_level = $&set_threshold
-alter Vset_test dc = $supply
-dc Vreset_test 0.5 1.3 10m
-wrdata latch_reset.txt v(xthreshold.hold)
-meas dc reset_threshold when v(xthreshold.hold)=v(reset_test)
-set reset_level = $&reset_threshold
-
-* trip points
-dc Vhigh 0.9 1.1 2m
-meas dc high_coarse when v(set)=$set_level
-let sweep_start = high_coarse - 1m
-let sweep_stop = high_coarse + 1m
-dc Vhigh $&sweep_start $&sweep_stop 10u
-wrdata sweep_high.txt v(set)
-meas dc high_trip when v(set)=$set_level
+* comp_hi trip, where SET meets the latch's own threshold (its NOR output equals its input)
+dc Vsaw $high_start $high_stop 1m
+meas dc high_coarse when v(set)=v(xload_high.set_n)
+let high_start = high_coarse - 1m
+let high_stop = high_coarse + 1m
+set high_start = $&high_start
+set high_stop = $&high_stop
+dc Vsaw $high_start $high_stop 25u
+meas dc high_trip when v(set)=v(xload_high.set_n)
 set high_point = $&high_trip
-dc Vlow 0.2 0.4 2m
-meas dc low_coarse when v(rst)=$reset_level
-let sweep_start = low_coarse - 1m
-let sweep_stop = low_coarse + 1m
-dc Vlow $&sweep_start $&sweep_stop 10u
-wrdata sweep_low.txt v(rst)
-meas dc low_trip when v(rst)=$reset_level
+
+* comp_lo trip, in three sweeps because its gain is about ten times higher
+dc Vsaw $low_start $low_stop 2m
+meas dc low_coarse when v(rst)=v(xload_low.hold)
+let low_start = low_coarse - 2m
+let low_stop = low_coarse + 2m
+set low_start = $&low_start
+set low_stop = $&low_stop
+dc Vsaw $low_start $low_stop 100u
+meas dc low_middle when v(rst)=v(xload_low.hold)
+let low_start = low_middle - 100u
+let low_stop = low_middle + 100u
+set low_start = $&low_start
+set low_stop = $&low_stop
+dc Vsaw $low_start $low_stop 2u
+meas dc low_trip when v(rst)=v(xload_low.hold)
 set low_point = $&low_trip
 
-* output noise at the trip points
-* The spectra sit in the plot before the integrated one that noise leaves current.
-alter Vhigh dc = $high_point
-noise v(set) Vhigh dec 20 100k 10G
+* output noise at each trip point, from 10 Hz for the gain
+* noise leaves the integrated plot current, with every generator's share (the last argument),
+* and the spectra in the plot before it.
+alter Vsaw dc = $high_point
+op
+wrdata trip_high.txt v(saw) v(set) v(xload_high.set_n)
+noise v(set) Vsaw dec 20 10 10G 1
+print all > generators_high.txt
 setplot previous
-wrdata noise_high.txt onoise_spectrum
-alter Vlow dc = $low_point
-noise v(rst) Vlow dec 20 100k 10G
-setplot previous
-wrdata noise_low.txt onoise_spectrum
+wrdata noise_high.txt onoise_spectrum inoise_spectrum
 
-* charge current and bank capacitance for the slope
-dc Vsaw_dac 0.6 0.7 0.05
-wrdata charge.txt i(vsaw_dac)
+alter Vsaw dc = $low_point
+op
+wrdata trip_low.txt v(saw) v(rst) v(xload_low.hold)
+noise v(rst) Vsaw dec 20 10 10G 1
+print all > generators_low.txt
+setplot previous
+wrdata noise_low.txt onoise_spectrum inoise_spectrum
+
+* charge current over the ramp, and the SAW node's capacitance halfway up
+dc Vsaw 0.25 1.05 50m
+wrdata charge.txt i(vsaw)
+alter Vsaw dc = 0.65
 ac lin 3 0.5meg 1.5meg
-let bank_admittance = imag(i(vsaw_bank))
-wrdata bank.txt bank_admittance
+let saw_admittance = -imag(i(vsaw))
+wrdata saw.txt saw_admittance
 .endc
 .end

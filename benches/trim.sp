@@ -44,7 +44,9 @@ Rt0 t0_drv t0 2k
 
 .control
 save v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 8.5u
+* The DAC's gate bus settles with a time constant of about 1.1 us after EN, so the run is
+* long enough for the last eight periods to sit within 0.1% of their final length.
+tran 1n 12u
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -1,4 +1,6 @@
 """Comparator noise from .noise spectra, and the period jitter it gives."""
+import os
+
 import numpy as np
 
 from dighop import waveform
@@ -61,10 +63,81 @@ def period_jitter(v_high, v_low, slope, ratio):
     return float(np.sqrt(weight * v_high ** 2 + weight * v_low ** 2) / slope)
 
 
-def spectrum_rms(path, column):
-    """Band RMS of one density column of a wrdata file from a .noise run."""
+def low_frequency_gain(frequency, output_density, input_density, flatness=0.01):
+    """Gain from input to output at the lowest frequency of a .noise run.
+
+    ngspice refers the output noise to the input through the small-signal gain, so the
+    ratio of the two densities is that gain at each frequency. The gain must be flat over
+    the first decade, or the lowest point is not yet the gain at DC.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    output_density = np.asarray(output_density, dtype=float)
+    input_density = np.asarray(input_density, dtype=float)
+    if not (frequency.shape == output_density.shape == input_density.shape) or frequency.size < 2:
+        raise ValueError("frequency and densities must be equal arrays of two points or more")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must rise")
+    if not (np.all(np.isfinite(output_density)) and np.all(np.isfinite(input_density))):
+        raise ValueError("the spectrum holds a non-finite value")
+    if np.any(input_density <= 0) or np.any(output_density < 0):
+        raise ValueError("a noise density is not positive")
+    if frequency[-1] < 10 * frequency[0]:
+        raise ValueError("the spectrum holds less than a decade")
+    gain = output_density / input_density
+    decade = float(np.interp(10 * frequency[0], frequency, gain))
+    if abs(decade / gain[0] - 1) > flatness:
+        raise ValueError(f"gain falls from {gain[0]:.4g} to {decade:.4g} over the first decade, "
+                         f"start the noise sweep lower")
+    return float(gain[0])
+
+
+def comparator_rms(path):
+    """Input-referred band RMS of a comparator, its gain and its output band RMS.
+
+    The file holds onoise_spectrum and inoise_spectrum of one .noise run from the
+    comparator's input source to its output, from well below the band.
+    """
     data = waveform.load(path)
-    names = list(data)
-    if column not in data:
-        raise ValueError(f"{path}: no column {column} (has {', '.join(names)})")
-    return band_rms(data[names[0]], data[column])
+    frequency = data[list(data)[0]]
+    for column in ("onoise_spectrum", "inoise_spectrum"):
+        if column not in data:
+            raise ValueError(f"{path}: no column {column}")
+    gain = low_frequency_gain(frequency, data["onoise_spectrum"], data["inoise_spectrum"])
+    output = band_rms(frequency, data["onoise_spectrum"])
+    return input_rms(output, gain), gain, output
+
+
+def generator_totals(path):
+    """Integrated output noise of each generator, from ngspice's 'print all' of a noise run."""
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path}: no noise generators were written")
+    totals = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and words[0].startswith("onoise_total"):
+                try:
+                    totals[words[0]] = float(words[2])
+                except ValueError:
+                    raise ValueError(f"{path}: {words[0]} has no number") from None
+    if "onoise_total" not in totals:
+        raise ValueError(f"{path}: no onoise_total")
+    return totals
+
+
+def silent_resistors(paths, *totals):
+    """Resistors (by instance path, e.g. xvtoi.xrm) that add no noise in any of the runs.
+
+    A kit resistor shows up in ngspice as one or more r elements inside its subcircuit
+    (rbody and rhead for poly, r0 for diffusion). A behavioural resistor is silent.
+    """
+    if not totals:
+        raise ValueError("no noise runs to check")
+    silent = []
+    for path in paths:
+        prefix = f"onoise_total_r.{path.lower()}."
+        shares = [value for run in totals for name, value in run.items()
+                  if name.startswith(prefix) and not name.endswith(("_thermal", "_1overf"))]
+        if not shares or not max(shares) > 0:
+            silent.append(path)
+    return silent

@@ -3,20 +3,23 @@ import math
 
 DEFAULT_CODE = 16
 CODES = 32
-BASE_UNITS = 38
 TARGET_MHZ = 2.5
+
+# The DAC's base is 36.63 units, so one code is 1.9% of I(16)
+BASE_UNITS = 36.63
 
 # Comparator and latch delays that do not scale with the charge current (t_H + t_u at tt)
 DELAY_NS = 20.0
 
-# Frequency drift from 27 C to the ends of the range, untrimmed tt runs (percent). The
-# trim aims 27 C at the centre of the two, so hot and cold keep equal margins.
-DRIFT_COLD_PCT = 0.0
-DRIFT_HOT_PCT = 0.0
+# Frequency drift from 27 C to the ends of the range, untrimmed (percent). The trim aims
+# 27 C at the centre of the two, so hot and cold keep equal margins. From the trim bench at
+# tt, untrimmed_freq_mhz: 2.6012 at -20 C, 2.5857 at 27 C and 2.5470 at 85 C.
+DRIFT_COLD_PCT = 0.60
+DRIFT_HOT_PCT = -1.50
 
 
 def units(code):
-    """Charge current of a trim code, in DAC units (I(16) is 54 units)."""
+    """Charge current of a trim code, in DAC units (I(16) is 52.63 units)."""
     if not (isinstance(code, int) and 0 <= code < CODES):
         raise ValueError(f"trim code {code!r} is outside 0..31")
     return BASE_UNITS + code

@@ -18,3 +18,75 @@ Tail loop through NB
    That local loop has a gain near one and set the V-to-I loop's gain margin. The tail's gate
    is now filtered (1 MOhm, 1 pF), with a bypass that shorts the filter while the loop slews
    at start-up so that the clock still starts quickly.
+
+Comparator noise leaking through a balanced latch
+   The first jitter deck biased both comparators at their trip points into one latch, which
+   then sat at its own balance point and carried comp_lo's noise (about 44 uV) into comp_hi's
+   output. Each comparator now drives its own latch, whose other input is held in the state
+   before the trip.
+
+SAW capacitance read with the comparators at their trip points
+   The slope was first taken from the admittance of SAW with both comparators at their trip
+   points, where their input currents move with frequency, and read 2.6 to 5.1 pF. The
+   capacitance is now taken with every block at mid-ramp and agrees within 2% from 0.5 to
+   1.5 MHz (5.10 pF at tt).
+
+Command bench given one cell
+   A command bench named only comp_hi in its cell list, so signoff's netlist held comp_hi
+   alone and the trim run inside it failed at once. Command benches now list all six blocks.
+
+Eight oscillators in one matrix
+   The first codes bench ran eight whole clocks side by side, and the hop bench ran the hopping
+   clock beside a copy held at code 7. Free-running oscillators never share their edges, so
+   the time steps of every one land on all of them: codes took more than 16 minutes at tt and
+   hop did not finish in 30. The codes bench now steps one clock through the eight codes, and
+   the hop bench runs its two clocks as two decks side by side.
+
+n-diffusion temperature reference lost
+   The ladder's sizing took the n-diffusion model's TC about 30 C, as the model file says.
+   ngspice ignores that model's tref and refers it to 27 C instead. The sizing now uses 27 C,
+   which moves the ladder's drift by less than 0.02%.
+
+Full 5% of n-diffusion in the ladder
+   With the FET corners' width terms included, poly low and diffusion high (narrowed at the
+   fast corner) moved the ladder ratio by -1.61%, past the 1.6% left at each end of the trim
+   range. sizing/vtoi.py now takes the largest share that fits, 4.9%, and the ladder was
+   resized to it.
+
+Start-up slowed by the larger DAC gate bus
+   The pfet_01v8 units of about 110 um^2 load the DAC's gate bus far more than the old units
+   did, and the startup figure at tt rose from 12.6 to 20.1 us (limit 50 us). The tail of
+   the settling belongs to the gate bus, not to the V-to-I loop.
+
+Trim bench given one cell
+   The trim bench named only the DAC in its cell list, so its netlist held the DAC alone and
+   ngspice stopped on the other blocks as unknown subcircuits. It now lists all six blocks.
+
+Wide feed of the gate bus in another model bin
+   A single W = 16 feed from NB ran 19% above its ratio to the W = 2 NB diode, and that ratio
+   moved -1.9% at 85 C and +2.0% at -20 C. The untrimmed drift was -4.6% and +3.8%, and the
+   trimmed frequency at 85 C sat 0.5% from its limit (2.387 MHz). The feed is now ten copies
+   of the NB diode, and the drift is -1.5% and +0.6%.
+
+Stacked boost detector lagged the gate bus
+   Built from unit stacks, the detector of the gate-bus slew boost followed the bus about 1 us
+   late. The boost overshot the bus by 64 mV, I_ch peaked 17% high and took 6.8 us to settle
+   within 1%. The detector is now one short device.
+
+Boost threshold
+   Released at about 50% of the detector's current, the boost let go with the bus 100 mV high
+   and settling took 7.9 us. At 87% the detector's ratio at ff_hot was 90%, close enough that
+   a mismatch draw could leave the boost on for good. It now releases at 76%.
+
+Twin copy fraction in another bin
+   The copy of 5.33 units into the NMOS twin, built with a W = 0.81 fraction, gave a sink ratio
+   of 5.40. The copy is now exactly 5 whole units and the ratio is 4.97.
+
+Trim runs cut short of settling
+   At 8.5 us the last periods of the trim deck still held about 0.9% of gate-bus settling,
+   which hid a 1% error in I(16). The trim deck now runs 12 us, and the gate-bus diode went
+   from 55 to 55.65 units.
+
+Unit length beyond the model bins
+   A single unit of L = 46 um is outside the models that the benches load, so each unit is a
+   stack of three W = 2.45, L = 16 devices.

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from dighop import gmid  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CAP_PARAMETERS = f"{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+CAP_PARAMETERS = f"{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_cap_{{}}.spice"
 FET_PARAMETERS = f"{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
 
 # Clock budget
@@ -21,6 +21,15 @@ VL = 0.30
 VH = 1.00
 VDD_MIN = 1.62
 FREQUENCIES = [2.125e6 + 0.125e6 * code for code in range(8)]
+NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "bank.spice")
+
+# Budget table of the clock, C_on in pF for codes 0..7 and the unit added by each step
+BUDGET_ON = [5.15, 4.85, 4.58, 4.34, 4.13, 3.93, 3.75, 3.58]
+BUDGET_UNITS = [0.17, 0.18, 0.20, 0.22, 0.24, 0.27, 0.30]
+
+# A unit's switch must follow the ramp: the largest unit's time constant stays under 1 ns
+# (0.25% of a period) at ss, -20 C and 1.62 V.
+SWITCH_TAU = 1e-9
 
 # Load on SAW from the other blocks, not from the bank: DAC output 30 fF, comp_hi and comp_lo
 # inputs 50 fF each, EN clamp 10 fF, their wire loads 30 fF.
@@ -48,15 +57,19 @@ UNIT_PIECES = 2
 
 
 def kit_parameter(path, name):
+    """Nominal plus corner step of a kit parameter, {a+corner_factor*b} or {a}."""
     with open(path) as handle:
-        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{([0-9.]+(?:e[-+]?[0-9]+)?)", handle.read(), re.M)
+        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-0-9.e+]+?)(?:\+corner_factor\*([-0-9.e+]+))?\}}",
+                          handle.read(), re.M)
     if not found:
         raise ValueError(f"{name} is not in {path}")
-    return float(found.group(1))
+    return float(found.group(1)) + float(found.group(2) or 0.0)
 
 
-MIM_DENSITY = kit_parameter(CAP_PARAMETERS, "sw_cap_mim_ca")
-MIM_GROWTH = kit_parameter(CAP_PARAMETERS, "sw_cap_mim_dw") * 1e6
+MIM = {corner: (kit_parameter(CAP_PARAMETERS.format(corner), "sw_cap_mim_ca"),
+                kit_parameter(CAP_PARAMETERS.format(corner), "sw_cap_mim_dw") * 1e6)
+       for corner in ("nom", "high", "low")}
+MIM_DENSITY, MIM_GROWTH = MIM["nom"]
 JUNCTION = {"n": kit_parameter(FET_PARAMETERS, "sw_nsd_pw_cj"),
             "p": kit_parameter(FET_PARAMETERS, "sw_psd_nw_cj")}
 
@@ -66,8 +79,23 @@ def mim_side(capacitance):
     return (capacitance / MIM_DENSITY) ** 0.5 - MIM_GROWTH
 
 
-def mim_value(side):
-    return MIM_DENSITY * (side + MIM_GROWTH) ** 2
+def mim_value(side, corner="nom"):
+    """Model capacitance of a square MIM: the area term and the edge term of its grown side."""
+    density, growth = MIM[corner]
+    return density * (side + growth) ** 2
+
+
+def netlist_sides(path=NETLIST):
+    """Drawn side of every MIM instance of the bank, by instance name."""
+    sides = {}
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"(XC\w+) .*cap_mim_m3_1 W=([0-9.]+) L=([0-9.]+)", line)
+            if found:
+                if found.group(2) != found.group(3):
+                    raise SystemExit(f"bank: {found.group(1)} is not square")
+                sides[found.group(1)] = float(found.group(2))
+    return sides
 
 
 def on_capacitance(frequency):
@@ -98,9 +126,51 @@ def conductance(device, width, length, vgs):
     return 2 * data["id_per_um"][index] * width / overdrive
 
 
+def on_gate_voltage(device, width, length, conductance_needed, corner="ss_cold"):
+    """Lowest |V_GS| at which a switch conducts enough, from the table's saturated gm.
+
+    At zero V_DS the channel conductance is at least the saturated gm at the same V_GS
+    (equal in strong inversion, higher in weak inversion and with velocity saturation).
+    """
+    data = gmid.table(device, length, corner)
+    order = data["vgs"].argsort()
+    conductance_per_um = (data["gm_id"] * data["id_per_um"])[order]
+    enough = conductance_per_um * width >= conductance_needed
+    if not enough.any():
+        raise SystemExit(f"bank: {device} W={width} never reaches {conductance_needed * 1e6:.0f} uS at {corner}")
+    return float(data["vgs"][order][enough.argmax()])
+
+
+def body_effect(device, vsb, corner="ss_cold", temp=-20.0):
+    """Threshold rise at a source-bulk voltage, gamma from the long-channel slope factor."""
+    data = gmid.table(device, 4, corner)
+    slope = 1 / (data["gm_id"].max() * 8.617e-5 * (temp + 273.15))
+    phi = 0.8
+    gamma = 2 * (slope - 1) * phi ** 0.5
+    return gamma * ((phi + vsb) ** 0.5 - phi ** 0.5)
+
+
+def switch_headroom(largest):
+    """The gate passes VH on its PMOS and VL on its NMOS, the hold NMOS VLH, at ss and -20 C."""
+    needed = largest / SWITCH_TAU
+    print(f"switches at ss, -20 C, {VDD_MIN} V: {needed * 1e6:.0f} uS each for {SWITCH_TAU * 1e9:.0f} ns "
+          f"with the largest unit")
+    device, width, length = GATE_P
+    gmid.headroom("gate PMOS passing VH (gate at VSS)",
+                  [("Vsg on", on_gate_voltage(device, width, length, needed)),
+                   ("body at VDD-VH", body_effect(device, VDD_MIN - VH))], VH)
+    for name, (device, width, length) in (("gate NMOS passing VL (gate at VDD)", GATE_N),
+                                          ("hold NMOS at VLH (gate at VDD)", HOLD)):
+        gmid.headroom(name, [("VL", VL), ("Vgs on", on_gate_voltage(device, width, length, needed)),
+                             ("body at VL", body_effect(device, VL))], VDD_MIN)
+
+
 def main():
     targets = [on_capacitance(frequency) for frequency in FREQUENCIES]
     steps = [targets[code - 1] - targets[code] for code in range(7, 0, -1)]
+    for planned, computed in zip(BUDGET_ON + BUDGET_UNITS, targets + steps):
+        if abs(planned - computed * 1e12) > 0.0051:
+            raise SystemExit(f"bank: {computed * 1e12:.3f} pF differs from the budget's {planned:.2f} pF")
 
     # Parasitics of one unit's switches
     gate_n, gate_p, hold = GATE_N, GATE_P, HOLD
@@ -130,15 +200,30 @@ def main():
     print()
 
     base = targets[7] - EXTERNAL - BANK_LOAD_MEASURED
-    side = mim_side(base / BASE_PIECES)
-    print("MIM (sky130_fd_pr__cap_mim_m3_1, square, W = L)")
+    planned = {f"XCB{k}": mim_side(base / BASE_PIECES) for k in range(1, BASE_PIECES + 1)}
+    side = planned["XCB1"]
+    print("MIM (sky130_fd_pr__cap_mim_m3_1, square, W = L), with its edge term and its spread at cap high "
+          "and low")
     print(f"XCB1..{BASE_PIECES}  base  {BASE_PIECES} x W=L={side:.2f}  "
-          f"{BASE_PIECES * mim_value(side) * 1e12:.4f} pF  code 7 less external and switch load")
+          f"{BASE_PIECES * mim_value(side) * 1e12:.4f} pF (area term alone {BASE_PIECES * MIM_DENSITY * side ** 2 * 1e12:.4f})  "
+          f"{mim_value(side, 'high') / mim_value(side) - 1:+.1%} {mim_value(side, 'low') / mim_value(side) - 1:+.1%}  "
+          "code 7 less external and switch load")
     for k, step in enumerate(steps):
         mim = step - UNIT_SWITCH_MEASURED
         side = mim_side(mim / UNIT_PIECES)
-        print(f"XCU{k}A/B  T{k}   {UNIT_PIECES} x W=L={side:.2f}  {UNIT_PIECES * mim_value(side) * 1e12:.4f} pF  "
+        for piece in "AB":
+            planned[f"XCU{k}{piece}"] = side
+        print(f"XCU{k}A/B  T{k}   {UNIT_PIECES} x W=L={side:.2f}  {UNIT_PIECES * mim_value(side) * 1e12:.4f} pF "
+              f"(area term alone {UNIT_PIECES * MIM_DENSITY * side ** 2 * 1e12:.4f})  "
+              f"{mim_value(side, 'high') / mim_value(side) - 1:+.1%} {mim_value(side, 'low') / mim_value(side) - 1:+.1%}  "
               f"step to code {6 - k} of {step * 1e12:.3f} pF less {UNIT_SWITCH_MEASURED * 1e15:.1f} fF of switch")
+    drawn = netlist_sides()
+    if set(drawn) != set(planned):
+        raise SystemExit(f"bank: netlist MIMs {sorted(drawn)} differ from the plan {sorted(planned)}")
+    for name, side in planned.items():
+        if abs(drawn[name] - side) > 0.006:
+            raise SystemExit(f"bank: {name} is W=L={drawn[name]} in the netlist, {side:.2f} sized")
+    print("netlist MIM sides match")
     print()
 
     print("Switches and drivers (W/L in um)")
@@ -159,6 +244,7 @@ def main():
               f"with the largest unit {resistance * largest * 1e9:.2f} ns")
     hold_g = conductance(HOLD[0], HOLD[1], HOLD[2], VDD_MIN - VL)
     print(f"hold at {VL:.2f} V: {1 / hold_g / 1e3:.2f} kOhm, {largest / hold_g * 1e9:.2f} ns")
+    switch_headroom(largest)
     print("drivers: NOR2 (T[k], DIS) with NMOS W=0.42, series PMOS W=1.0, and an inverter with "
           "NMOS 0.42 and PMOS 0.84, all at L=0.15. They drive under 15 fF, so minimum size will do")
 

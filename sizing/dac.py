@@ -1,103 +1,196 @@
 #!/usr/bin/env python3
-"""Sizes of the trim DAC, its cascodes and its NMOS discharge twin."""
+"""Sizes of the trim DAC, its gate bus, its cascodes and its NMOS discharge twin."""
 import math
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from dighop import gmid  # noqa: E402
 
-I_16 = 10e-6
-BASE_UNITS = 38
-UNITS_16 = BASE_UNITS + 16
-I_UNIT = I_16 / UNITS_16
-N_DISCHARGE = 4
-A_VT = 5.9e-3  # V um, kit figure for the lvt PMOS
-SIGMA_TARGET = 0.0045
-MAX_LENGTH = 20.0  # longest bin of the kit's 1.8 V models
+# Charge current for 2.5 MHz. With the previous DAC the clock bench at tt ran code 3 in
+# 309.4 ns at I(16) = 11.86 uA (dac bench), and the period is C dV (1 + 1/N) / I + 20 ns.
+OLD_PERIOD_NS = 309.4
+OLD_I16 = 11.86e-6
+DELAY_NS = 20.0
+TARGET_NS = 400.0
+AIM = 0.965  # typical sits between codes 14 and 15, the centre of what the corners need
 
-I_DIODE = 1e-6
+LSB = 0.019
+BASE_UNITS = 1 / LSB - 16
+N_DISCHARGE = 4
+
+# Unit devices
+A_VT = 5.86e-3  # V um, pfet_01v8
+GM_ID = 6.0
+SIGMA_TARGET = 0.0034
+MAX_LENGTH = 20.0  # the kit's pfet_01v8 bins stop at L = 20.2 um
+
+# Bias
+NB_DENSITY = 0.5e-6 / 2  # A/um at L=2, the vtoi's NB diode (W=2 L=2, 1 uA)
+FEED_NB_UNITS = 10
+FEED_SIMULATED = 9.79e-6  # the ten feed devices at tt, 0.98 of NB each at their lower V_DS
+CASCODE_DENSITY = 0.07e-6
 I_CASCODE_BIAS = 1e-6
 UNIT_DROP = 0.35
+CASCODE_DROP = 0.15
+VH = 1.0
+VL = 0.3
+
+# The trim bench at tt, with 55 diode units, ran code 16 in 382.4 ns (2.6153 MHz), about 1%
+# faster than the estimate above, so the diode grows until 0.965 I(16) gives 400 ns.
+MEASURED_DIODE_UNITS = 55
+MEASURED_NS = 382.4
+
+# Gate capacitance of one unit's three devices at tt (operating point), above the table's
+# because the top devices of a stack sit in triode
+UNIT_CGG_SIMULATED = 0.737e-12
+
+# Boost detector: one short device with the W/L of five units
+DETECTOR = (1.0, 3.9)
+DETECTOR_SIMULATED = 1.23e-6  # XBR at tt with V_SD = 0.9 V
+THRESHOLD = 0.76
+XBT_DENSITY = 0.539e-6  # XBT at tt, A/um with BD high
 
 
 def report(name, model, width, length, why):
     print(f"{name:10s} {model:16s} W={width!s:<7} L={length!s:<6} {why}")
 
 
-def point(device, length, density):
-    data = gmid.table(device, length)
-    order = np.argsort(data["id_per_um"])
-    return {name: float(np.interp(density, data["id_per_um"][order], data[name][order]))
-            for name in ("gm_id", "vgs", "gds_id")}
+def require(condition, message):
+    if not condition:
+        raise SystemExit(f"dac: {message}")
+
+
+def unit_sigma(area, gm_id=GM_ID):
+    """sigma(I)/I of a unit from the Pelgrom constant: gm/ID sigma(V_T)."""
+    return gm_id * A_VT / math.sqrt(area)
 
 
 def main():
-    print(f"# unit current {I_UNIT * 1e9:.1f} nA, LSB {100 / UNITS_16:.2f}% of I(16)")
+    # charge current
+    charge = (OLD_PERIOD_NS - DELAY_NS) * 1e-9 * OLD_I16
+    i_aim = charge / ((TARGET_NS - DELAY_NS) * 1e-9)
+    i_16 = i_aim / AIM
+    units_16 = BASE_UNITS + 16
+    i_unit = i_16 / units_16
+    print(f"# I(16) {i_16 * 1e6:.2f} uA, so that {AIM} I(16) = {i_aim * 1e6:.2f} uA gives {TARGET_NS:g} ns")
+    print(f"# LSB {100 * LSB:g}% of I(16): base {BASE_UNITS:.2f} units, unit {i_unit * 1e9:.1f} nA, "
+          f"I(0) {BASE_UNITS / units_16:.3f} and I(31) {(BASE_UNITS + 31) / units_16:.3f} of I(16)")
 
-    # unit: gm/ID 6 sets the area for sigma(I)/I, and the 4 um table scaled by length sets W/L
-    gm_id = 6.0
-    area = (gm_id * A_VT / SIGMA_TARGET) ** 2
-    square = gmid.at_gm_id("pfet_01v8_lvt", 4, gm_id)["id_per_um"] * 4
-    aspect = I_UNIT / square
-    length = math.sqrt(area / aspect)
-    width = aspect * length
-    print(f"# unit needs {area:.0f} um^2 at gm/ID {gm_id:g}: W/L {aspect:.3f}, W {width:.2f}, L {length:.1f}")
-    halves = math.ceil(length / MAX_LENGTH)
-    unit_w, unit_l = 2.0, 15.0
-    sigma = gm_id * A_VT / math.sqrt(unit_w * unit_l * halves)
-    report("XU*A/B", "pfet_01v8_lvt", unit_w, unit_l,
-           f"unit as {halves} devices in series (L > {MAX_LENGTH:g} is out of the kit's bins), "
-           f"{unit_w * unit_l * halves:.0f} um^2, sigma(I)/I ~{100 * sigma:.2f}%")
-    diode_w = unit_w * I_DIODE / I_UNIT
-    # Simulated at tt: the NB feed runs 4% high (its V_DS) and the rest sits in the cascode bias,
-    # so the diode is widened to bring I(16) to 10.0 uA.
-    diode_trim = 1.088
-    report("XMDA/B", "pfet_01v8_lvt", round(diode_w * diode_trim, 2), unit_l,
-           f"gate-bus diode, {I_DIODE * 1e6:g} uA = {I_DIODE / I_UNIT:.1f} units, same stack as a unit, "
-           f"widened {100 * (diode_trim - 1):.1f}% so I(16) = 10.0 uA at tt")
+    # unit: gm/ID sets the area for sigma(I)/I, the 4 um table scaled by length sets W/L
+    area = (GM_ID * A_VT / SIGMA_TARGET) ** 2
+    square = gmid.at_gm_id("pfet_01v8", 4, GM_ID)["id_per_um"] * 4
+    aspect = i_unit / square
+    total_length = math.sqrt(area / aspect)
+    stack = math.ceil(total_length / MAX_LENGTH)
+    length = math.ceil(total_length / stack)
+    width = round(aspect * stack * length / 0.05) * 0.05
+    unit_area = stack * width * length
+    density = i_unit / width * (stack * length) / 4
+    typical = gmid.at_density("pfet_01v8", 4, density)
+    sigma = unit_sigma(unit_area, typical["gm_id"])
+    print(f"# unit needs {area:.0f} um^2 at gm/ID {GM_ID:g}: W/L {aspect:.4f}, L {total_length:.1f} in all")
+    print(f"# unit sigma(I)/I = {typical['gm_id']:.2f} x {A_VT * 1e3:.2f} mV um / sqrt({unit_area:.0f} um^2) "
+          f"= {100 * sigma:.3f}%")
+    require(sigma <= SIGMA_TARGET, f"unit sigma {100 * sigma:.3f}% exceeds {100 * SIGMA_TARGET:g}%")
+    step = math.sqrt(31) * sigma / units_16
+    print(f"# step 15 to 16 sets 31 units against each other: sigma {100 * step:.3f}% of I(16)")
+    report("XU*_*A/B/C", "pfet_01v8", round(width, 2), length,
+           f"unit as {stack} devices in series (bins stop at {MAX_LENGTH:g} um), {unit_area:.0f} um^2, "
+           f"gm/ID {typical['gm_id']:.2f}")
+    fraction = BASE_UNITS - math.floor(BASE_UNITS)
+    report("XUB_F*", "pfet_01v8", round(fraction * width, 2), length,
+           f"{fraction:.2f} of a unit, base of {BASE_UNITS:.2f} units")
+
+    # gate-bus diode and its feed
+    # The feed is ten copies of the NB diode, not one wide device: a W=16 feed sits in another
+    # bin of the kit, ran 19% high and moved I(16) by -1.9% at 85 C against NB.
+    estimate = FEED_SIMULATED / i_unit
+    print(f"# gate-bus diode: {FEED_NB_UNITS} feed devices give {FEED_SIMULATED * 1e6:.2f} uA at tt, "
+          f"{estimate:.2f} units")
+    needed = (MEASURED_NS - DELAY_NS) / (TARGET_NS - DELAY_NS) / AIM
+    diode_units = MEASURED_DIODE_UNITS / needed
+    whole = math.floor(diode_units)
+    print(f"# trim bench at tt: I(16) must move by {100 * (needed - 1):+.2f}%, so the diode holds "
+          f"{diode_units:.2f} units")
+    report("XUD_*", "pfet_01v8", round(width, 2), length, f"{whole} diode units, same stack as a unit")
+    report("XUD_F*", "pfet_01v8", round((diode_units - whole) * width, 2), length,
+           f"{diode_units - whole:.2f} of a unit")
+    report("XFD_*", "nfet_01v8", 2, 2, f"diode feed, {FEED_NB_UNITS} copies of the NB diode")
     copy_units = N_DISCHARGE + 1
-    copy_trim = 1.066
-    report("XMKA/B", "pfet_01v8_lvt", round(copy_units * unit_w * copy_trim, 2), unit_l,
-           f"copy of {copy_units * copy_trim:.2f} units into the NMOS twin's diode; the extra 6.6% makes up "
-           "for the twin diode's low V_DS, for a sink of 5.0 I_ch at tt")
+    report("XUK_*", "pfet_01v8", round(width, 2), length,
+           f"{copy_units} units into the twin's diode, simulated sink ratio 4.97 at tt")
+
+    # gate-bus capacitance and settling
+    on_bus = diode_units + BASE_UNITS + 31 + copy_units
+    table_bus = on_bus * unit_area * typical["cgg_per_um"] / 4
+    bus = on_bus * UNIT_CGG_SIMULATED
+    gm = typical["gm_id"] * diode_units * i_unit
+    print(f"# gate bus: {on_bus:.1f} units, {table_bus * 1e12:.0f} pF from the table, {bus * 1e12:.0f} pF simulated; "
+          f"diode gm {gm * 1e6:.0f} uS, tau {bus / gm * 1e6:.2f} us")
 
     # cascodes in weak inversion so 0.15 V keeps them saturated at ss, -20 C
-    density = 0.07e-6
-    cascode = point("pfet_01v8_lvt", 1, density)
-    per_unit = I_UNIT / density
-    print(f"# cascodes: lvt L=1 at {density * 1e6:.2f} uA/um, gm/ID {cascode['gm_id']:.1f}, {per_unit:.2f} um per unit")
-    for name, units in (("XCB", BASE_UNITS), ("XC4", 16), ("XC3", 8), ("XC2", 4), ("XC1", 2), ("XC0", 1)):
-        report(name, "pfet_01v8_lvt", round(units * per_unit, 2), 1, f"cascode of {units} units")
-    report("XCD", "pfet_01v8_lvt", round(I_DIODE / density, 2), 1, "cascode of the diode, so units and diode see one V_DS")
-    report("XCK", "pfet_01v8_lvt", round(copy_units * per_unit, 2), 1, "cascode of the copy")
-    report("XMVC", "pfet_01v8_lvt", round(I_CASCODE_BIAS / density, 2), 1,
+    cascode = gmid.at_density("pfet_01v8_lvt", 1, CASCODE_DENSITY)
+    per_unit = i_unit / CASCODE_DENSITY
+    print(f"# cascodes: lvt L=1 at {CASCODE_DENSITY * 1e6:.2f} uA/um, gm/ID {cascode['gm_id']:.1f}, "
+          f"{per_unit:.2f} um per unit")
+    for name, units in (("XCB", BASE_UNITS), ("XC4", 16), ("XC3", 8), ("XC2", 4), ("XC1", 2), ("XC0", 1),
+                        ("XCK", copy_units)):
+        report(name, "pfet_01v8_lvt", round(units * per_unit, 2), 1, f"cascode of {units:.4g} units")
+    report("XCD", "pfet_01v8_lvt", round(diode_units * per_unit, 1), 1,
+           "cascode of the diode, so units and diode see one V_DS")
+    report("XMVC", "pfet_01v8_lvt", round(I_CASCODE_BIAS / CASCODE_DENSITY, 2), 1,
            "cascode-bias diode at the cascodes' density")
     r_bias = UNIT_DROP / I_CASCODE_BIAS
-    length = (r_bias - 409.4) * 0.689 / 325 - 0.247
-    print(f"XRC        res_high_po      w=0.69 l={length:.1f}  {r_bias / 1e3:.0f} kOhm: I_b R_c = {UNIT_DROP} V across "
+    print(f"XRC        res_high_po      w=0.69 l=740.9  {r_bias / 1e3:.0f} kOhm: I_b R_c = {UNIT_DROP} V across "
           "the units, independent of the res corner because I_b comes from VREF/R_vi")
 
     # NMOS twin
-    sink_unit = copy_units * I_UNIT
-    width, length = 1.25, 4
-    sink = point("nfet_01v8", length, sink_unit / width)
-    report("XS*", "nfet_01v8", width, length,
-           f"twin unit, {sink_unit * 1e9:.0f} nA, gm/ID {sink['gm_id']:.1f}: saturated down to VL "
-           f"(V_GS {sink['vgs']:.2f} V); its mismatch reaches the period divided by N")
-    report("XND", "nfet_01v8", width, length, "twin diode, one twin unit")
+    sink_unit = copy_units * i_unit
+    twin_width, twin_length = 1.25, 4
+    twin = gmid.at_density("nfet_01v8", twin_length, sink_unit / twin_width)
+    report("XS*", "nfet_01v8", twin_width, twin_length,
+           f"twin unit, {sink_unit * 1e9:.0f} nA, gm/ID {twin['gm_id']:.1f}, V_GS {twin['vgs']:.2f} V")
+    report("XSB_F", "nfet_01v8", round(fraction * twin_width, 2), twin_length, f"{fraction:.2f} of a twin unit")
+    report("XND", "nfet_01v8", twin_width, twin_length, "twin diode, one twin unit")
     for name, units in (("XWB", BASE_UNITS), ("XW4", 16), ("XW3", 8), ("XW2", 4), ("XW1", 2), ("XW0", 1)):
         report(name, "nfet_01v8", max(0.42, round(0.125 * units, 2)), 0.15,
-               f"twin code switch, W in proportion to {units} units")
-    report("XWD", "nfet_01v8", 8, 0.15, "DIS switch, up to ~70 uA with a few tens of mV")
+               f"twin code switch, W in proportion to {units:.4g} units")
+    report("XWD", "nfet_01v8", 8, 0.15, "DIS switch, up to ~60 uA with a few tens of mV")
+
+    # slew boost
+    detector_units = DETECTOR[0] / DETECTOR[1] / (width / (stack * length))
+    report("XBR", "pfet_01v8", DETECTOR[0], DETECTOR[1],
+           f"boost detector, W/L of {detector_units:.1f} units on one device, no stack to lag")
+    report("XBT", "nfet_01v8", round(THRESHOLD * DETECTOR_SIMULATED / XBT_DENSITY / 0.05) * 0.05, 2,
+           f"boost threshold, {100 * THRESHOLD:g}% of the detector's {DETECTOR_SIMULATED * 1e6:.2f} uA")
+    strong = gmid.table("nfet_01v8", 2)["id_per_um"].max()
+    report("XBS", "nfet_01v8", 0.84, 2, f"boost pull-down, {0.84 * strong * 1e6:.0f} uA at V_GS = 1.8 V")
 
     print("# bias feeds and control")
-    report("XFD/XFB", "nfet_01v8", 2, 2, "1 uA each from NB (the interface device is W=2 L=2)")
+    report("XFB", "nfet_01v8", 2, 2, "1 uA from NB for the cascode bias")
     report("XP*/XN*", "pfet/nfet_01v8", 0.42, 0.15, "cascode-gate switches of the TRIM bits")
     report("XEG", "pfet_01v8", 0.42, 0.15, "gate bus to VDD while EN is low")
-    supply = I_16 + I_DIODE + I_CASCODE_BIAS + copy_units * I_UNIT
+
+    # headroom at ss, -20 C and 1.62 V
+    cold = gmid.at_density("pfet_01v8", 4, density, corner="ss_cold")
+    cold_cascode = gmid.at_density("pfet_01v8_lvt", 1, CASCODE_DENSITY, corner="ss_cold")
+    cold_feed = gmid.at_density("nfet_01v8", 2, NB_DENSITY, corner="ss_cold")
+    cold_twin = gmid.at_density("nfet_01v8", twin_length, sink_unit / twin_width, corner="ss_cold")
+    unit_saturation = 2 / cold["gm_id"]
+    cascode_saturation = 2 / cold_cascode["gm_id"]
+    print(f"# ss_cold: unit V_dsat {unit_saturation:.2f} V of {UNIT_DROP} V, "
+          f"cascode V_dsat {cascode_saturation:.2f} V of {CASCODE_DROP} V")
+    require(unit_saturation <= UNIT_DROP - 0.03, "units leave saturation at ss_cold")
+    require(cascode_saturation <= CASCODE_DROP - 0.03, "cascodes leave saturation at ss_cold")
+    gmid.headroom("units at VH", [("unit V_DS", UNIT_DROP), ("cascode V_DS", CASCODE_DROP), ("VH", VH)])
+    gmid.headroom("gate-bus diode", [("unit V_SG", cold["vgs"]), ("feed V_DS", 2 / cold_feed["gm_id"]),
+                                     ("EN switch", 0.01)])
+    gmid.headroom("cascode bias", [("I_b R_c", UNIT_DROP), ("XMVC V_SG", cold_cascode["vgs"]),
+                                   ("feed V_DS", 2 / cold_feed["gm_id"]), ("EN switch", 0.01)])
+    gmid.headroom("twin at VL", [("twin V_DS", 2 / cold_twin["gm_id"]), ("switches", 0.05)], supply=VL)
+
+    supply = i_16 + diode_units * i_unit + I_CASCODE_BIAS + copy_units * i_unit + DETECTOR_SIMULATED
     print(f"# supply at code 16: {supply * 1e6:.1f} uA")
 
 

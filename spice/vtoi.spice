@@ -60,19 +60,19 @@ XMPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XMNB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; power-down, minimum size
 
 * threshold ladder, 1 uA from VREF
-XRT1 VREF LT VSS sky130_fd_pr__res_high_po w=0.69 l=372 ; 176 kOhm
-XRT2 LT VH VSS sky130_fd_pr__res_generic_nd w=1 l=202.5 ; 24 kOhm n-diffusion, 5% of the string, offsets R_vi's TC
+XRT1 VREF LT VSS sky130_fd_pr__res_high_po w=0.69 l=373.0 ; 176.5 kOhm
+XRT2 LT VH VSS sky130_fd_pr__res_generic_nd w=1 l=198.5 ; 23.5 kOhm n-diffusion, 4.9% of the string with XRB2, cuts R_vi's drift
 XRM VH VL VSS sky130_fd_pr__res_high_po w=0.69 l=1482.9 ; 700 kOhm
-XRB1 VL LB1 VSS sky130_fd_pr__res_high_po w=0.69 l=558.6 ; 264 kOhm
-XRB2 LB1 LB VSS sky130_fd_pr__res_generic_nd w=1 l=303.8 ; 36 kOhm n-diffusion, 5% of the string, offsets R_vi's TC
+XRB1 VL LB1 VSS sky130_fd_pr__res_high_po w=0.69 l=560.1 ; 264.7 kOhm
+XRB2 LB1 LB VSS sky130_fd_pr__res_generic_nd w=1 l=297.7 ; 35.3 kOhm n-diffusion, no more than the trim margin absorbs at opposite limits
 XMLS LB EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the ladder while EN is low, ~0.5 kOhm on
 
 * hold divider, the same string without the VH tap
-XRH1 VREF HT VSS sky130_fd_pr__res_high_po w=0.69 l=372 ; copy of XRT1
-XRH2 HT HM VSS sky130_fd_pr__res_generic_nd w=1 l=202.5 ; copy of XRT2
+XRH1 VREF HT VSS sky130_fd_pr__res_high_po w=0.69 l=373.0 ; copy of XRT1
+XRH2 HT HM VSS sky130_fd_pr__res_generic_nd w=1 l=198.5 ; copy of XRT2
 XRH3 HM VLH VSS sky130_fd_pr__res_high_po w=0.69 l=1482.9 ; copy of XRM
-XRH4 VLH HB1 VSS sky130_fd_pr__res_high_po w=0.69 l=558.6 ; copy of XRB1
-XRH5 HB1 HB VSS sky130_fd_pr__res_generic_nd w=1 l=303.8 ; copy of XRB2
+XRH4 VLH HB1 VSS sky130_fd_pr__res_high_po w=0.69 l=560.1 ; copy of XRB1
+XRH5 HB1 HB VSS sky130_fd_pr__res_generic_nd w=1 l=297.7 ; copy of XRB2
 XMHS HB EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMLS
 
 * tap bypass

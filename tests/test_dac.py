@@ -7,16 +7,16 @@ from dighop.benches import dac
 CODES = np.arange(32)
 
 
-def ideal(unit=1.0, base=38):
+def ideal(unit=1.0, base=36.63):
     return (base + CODES) * unit
 
 
 def test_ideal_dac_gives_its_range_and_steps():
-    figures = dac.trim_figures(CODES, ideal(0.185e-6))
-    assert figures["range_low_pct"] == pytest.approx(100 * (38 / 54 - 1), abs=1e-9)
-    assert figures["range_high_pct"] == pytest.approx(100 * (69 / 54 - 1), abs=1e-9)
-    assert figures["step_max_pct"] == pytest.approx(100 / 54, abs=1e-9)
-    assert figures["step_min_pct"] == pytest.approx(100 / 54, abs=1e-9)
+    figures = dac.trim_figures(CODES, ideal(0.178e-6))
+    assert figures["range_low_pct"] == pytest.approx(-30.40, abs=0.01)
+    assert figures["range_high_pct"] == pytest.approx(28.50, abs=0.01)
+    assert figures["step_max_pct"] == pytest.approx(1.900, abs=0.001)
+    assert figures["step_min_pct"] == pytest.approx(1.900, abs=0.001)
 
 
 @pytest.mark.parametrize("code", [3, 27])
@@ -38,7 +38,7 @@ def test_a_missing_code_is_negative_step():
 
 
 def test_sink_ratio_from_net_discharge():
-    charge = ideal(0.185e-6)
+    charge = ideal(0.178e-6)
     ratio = 5.0 + 0.01 * CODES
     net = charge - ratio * charge
     found = dac.sink_ratios(CODES, charge, net)
@@ -70,7 +70,7 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 
 
 def test_main_reads_the_deck_output(tmp_path, monkeypatch, capsys):
-    charge = ideal(0.185e-6)
+    charge = ideal(0.178e-6)
     rows = "\n".join(f"{code} {value:.8e}" for code, value in zip(CODES, charge))
     (tmp_path / "dac_charge.txt").write_text("v-sweep charge\n" + rows + "\n")
     rows = "\n".join(f"{code} {value:.8e}" for code, value in zip(CODES, -4 * charge))
@@ -78,6 +78,6 @@ def test_main_reads_the_deck_output(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     dac.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(printed["step_max_pct"]) == pytest.approx(100 / 54, rel=1e-5)
+    assert float(printed["step_max_pct"]) == pytest.approx(1.900, abs=0.001)
     assert float(printed["sink_ratio_min"]) == pytest.approx(5.0, rel=1e-6)
     assert waveform.load(str(tmp_path / "dac_charge.txt"))["charge"].size == 32

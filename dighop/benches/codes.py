@@ -2,25 +2,23 @@
 import os
 import sys
 
-import numpy as np
-
 from dighop import clock, measure, waveform
 
-SETTLE_S = 3e-6
 PERIODS = 4
+EDGE_GUARD_S = 2e-9
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = waveform.load(os.path.join(waveform.run_dir(), "codes.txt"))
-    periods = []
-    for code in range(clock.CODES):
-        starts, lengths = clock.clock_periods(data, vdd, clk=f"v(clk{code})")
-        settled = lengths[starts > SETTLE_S]
-        if settled.size < PERIODS:
-            sys.exit(f"codes: code {code} gave {settled.size} settled periods, {PERIODS} needed")
-        period = float(np.mean(settled[-PERIODS:]))
-        periods.append(period)
+    starts, lengths = clock.clock_periods(data, vdd)
+    first = clock.codes_at(data, starts + EDGE_GUARD_S, vdd)
+    last = clock.codes_at(data, starts + lengths - EDGE_GUARD_S, vdd)
+    try:
+        periods = measure.held_periods(lengths, first, last, PERIODS)
+    except ValueError as error:
+        sys.exit(f"codes: {error}")
+    for code, period in enumerate(periods):
         waveform.emit(f"period_ns_code{code}", period * 1e9)
     ratios = measure.step_ratios(periods)
     for code, ratio in enumerate(ratios):

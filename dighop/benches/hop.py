@@ -1,33 +1,61 @@
-"""hop bench: shortest of 128 hop periods against the code-7 period, and the codes visited."""
+"""hop bench: shortest of 128 hop periods against the code-7 period, and the codes visited.
+
+The hopping clock and a copy held at code 7 run as two decks side by side, because two
+free-running oscillators in one matrix take several times the time steps of one.
+"""
 import os
 import sys
 
 from dighop import clock, lfsr, measure, waveform
+from dighop.benches import decks
 
 HOPS = 128
-SETTLE_S = 3e-6
+HELD_FROM_S = 4e-6
+HELD_PERIODS = 4
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    data = waveform.load(os.path.join(waveform.run_dir(), "hop.txt"))
-    run = clock.follow(data, vdd, lambda fixed: lfsr.codes(len(fixed), fixed=fixed))
+def judge(hop, held, vdd):
+    """Figures of a hopping run and of the run held at code 7."""
+    run = clock.follow(hop, vdd, lambda fixed: lfsr.codes(len(fixed), fixed=fixed))
     if len(run["lengths"]) < HOPS:
-        sys.exit(f"hop: {len(run['lengths'])} hop periods came, {HOPS} needed")
+        raise ValueError(f"{len(run['lengths'])} hop periods came, {HOPS} needed")
     lengths = run["lengths"][:HOPS]
     codes = run["measured"][:HOPS]
     wrong = sum(1 for seen, want in zip(codes, run["expected"][:HOPS]) if seen != want)
 
-    held_starts, held_lengths = clock.clock_periods(data, vdd, clk="v(clk_held)")
-    held = held_lengths[held_starts > SETTLE_S]
-    if held.size < 4:
-        sys.exit("hop: the copy at code 7 gave too few periods")
+    held_starts, held_lengths = clock.clock_periods(held, vdd)
+    reference = held_lengths[held_starts > HELD_FROM_S][-HELD_PERIODS:]
+    if reference.size < HELD_PERIODS:
+        raise ValueError("the copy at code 7 gave too few periods")
+    return {
+        "code7_period_ns": reference.mean() * 1e9,
+        "shortest_hop_ns": lengths.min() * 1e9,
+        "wrong_codes": wrong,
+        "min_period_ratio": measure.hop_ratio(lengths, reference),
+        "codes_visited": measure.codes_visited(codes),
+    }
 
-    print(f"code7_period_ns = {held.mean() * 1e9:.3f}")
-    print(f"shortest_hop_ns = {lengths.min() * 1e9:.3f}")
-    print(f"wrong_codes = {wrong}")
-    waveform.emit("min_period_ratio", measure.hop_ratio(lengths, held))
-    waveform.emit("codes_visited", measure.codes_visited(codes))
+
+def main():
+    environment = os.environ
+    root = os.getcwd()
+    folder = environment["SIGNOFF_DIR"]
+    with open(environment["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    netlist = environment["SIGNOFF_NETLIST"]
+    hopping, held = os.path.join(folder, "hopping"), os.path.join(folder, "held")
+    try:
+        decks.run_all({hopping: decks.compose(header, netlist, "benches/hop.sp", root),
+                       held: decks.compose(header, netlist, "benches/hop_held.sp", root)})
+        vdd = float(environment["SIGNOFF_VDD"])
+        figures = judge(waveform.load(os.path.join(hopping, "hop.txt")),
+                        waveform.load(os.path.join(held, "held.txt")), vdd)
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        sys.exit(f"hop: {error}")
+    for name in ("code7_period_ns", "shortest_hop_ns", "wrong_codes"):
+        print(f"{name} = {figures[name]:.6g}")
+    waveform.emit("min_period_ratio", figures["min_period_ratio"])
+    waveform.emit("codes_visited", figures["codes_visited"])
 
 
 if __name__ == "__main__":

@@ -1,84 +1,211 @@
-"""jitter bench: period jitter from the comparators' .noise at their trip points."""
+"""jitter bench: trim at 27 C, then the comparators' .noise and the code-0 slope at the corner."""
 import os
+import re
+import subprocess
+import sys
 
 import numpy as np
 
-from dighop import noise, waveform
+from dighop import noise, trim, waveform
+from dighop.benches import trim as trim_bench
+
+TEMPLATE = "benches/jitter.sp"
+TRIM_TEMP = 27.0
 
 # Net discharge current over the charge current
 DISCHARGE_RATIO = 4
-SAW_HELD_V = 0.65
-BANK_FREQUENCY_HZ = 1e6
+
+# The comparator's output must sit this close to the latch's threshold (share of VDD)
+TRIP_TOLERANCE = 0.1
+CAPACITANCE_SPREAD = 0.02
 
 
-def column(data, name):
-    if name not in data:
-        raise ValueError(f"no column {name} (has {', '.join(data)})")
-    return data[name]
+def deck(header, netlist, code, temp, root):
+    """Header at the corner's temperature, the cells, and the noise deck at a trim code."""
+    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
+    if count != 1:
+        raise ValueError(f"the header holds {count} .temp lines, one expected")
+    with open(os.path.join(root, TEMPLATE)) as handle:
+        body = handle.read()
+    body, count = re.subn(r"^\.param trim_code=\d+$", f".param trim_code={code}", body, flags=re.M)
+    if count != 1:
+        raise ValueError(f"{TEMPLATE} must hold one '.param trim_code=' line")
+    return header + f"\n.include {netlist}\n" + body
 
 
-def threshold(path, output):
-    """Input at which a driven NOR's output equals its input."""
+def instance(line):
+    """Name and subcircuit of an X line, or None for any other line."""
+    words = line.split(";")[0].split()
+    if not words or not words[0].lower().startswith("x"):
+        return None
+    ports = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        ports.append(word)
+    if not ports:
+        raise ValueError(f"no subcircuit on the line {line!r}")
+    return words[0].lower(), ports[-1].lower()
+
+
+def subcircuits(text):
+    """Instances of each subcircuit in a netlist: {subckt: [(name, model), ...]}."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and instance(line):
+            cells[current].append(instance(line))
+    return cells
+
+
+def kit_resistors(netlist_text, deck_text):
+    """Instance paths of every kit resistor under the deck's top-level instances."""
+    cells = subcircuits(netlist_text)
+    paths = []
+    for line in deck_text.splitlines():
+        found = instance(line)
+        if found is None:
+            continue
+        top, cell = found
+        for name, model in cells.get(cell, []):
+            if model.startswith("sky130_fd_pr__res_"):
+                paths.append(f"{top}.{name}")
+    return paths
+
+
+def first_row(path, columns):
+    """Values of some columns in the single row of an operating-point file."""
     data = waveform.load(path)
-    sweep = list(data)[0]
-    found = waveform.crossings(data[sweep], column(data, output) - data[sweep], 0.0, -1)
-    if found.size != 1:
-        raise ValueError(f"{path}: {found.size} switching points, expected one")
-    return float(found[0])
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return [float(data[column][0]) for column in columns]
 
 
-def trip(path, output, level):
-    """Trip point of a comparator's DC sweep and its gain there (V/V)."""
+def trip(path, output, latch, vdd):
+    """SAW at the trip point, checked against the latch's threshold at that point."""
+    saw, value, threshold = first_row(path, ["v(saw)", output, latch])
+    if abs(value - threshold) > TRIP_TOLERANCE * vdd:
+        raise ValueError(f"{path}: {output} sits at {value:.3f} V, the latch's threshold at "
+                         f"{threshold:.3f} V, so the trip point was not found")
+    return saw
+
+
+def charge_current(path, low, high):
+    """Harmonic mean of the charge current between VL and VH, which sets the mean slope."""
     data = waveform.load(path)
-    sweep = list(data)[0]
-    source, value = data[sweep], column(data, output)
-    found = np.concatenate([waveform.crossings(source, value, level, direction) for direction in (1, -1)])
-    if found.size != 1:
-        raise ValueError(f"{path}: output crosses {level:.3f} V {found.size} times, expected once")
-    gain = np.gradient(value, source)
-    return float(found[0]), float(np.interp(found[0], source, gain))
+    saw = data[list(data)[0]]
+    if "i(vsaw)" not in data:
+        raise ValueError(f"{path}: no column i(vsaw)")
+    if not (saw[0] <= low < high <= saw[-1]):
+        raise ValueError(f"{path}: the sweep does not cover {low:.3f} to {high:.3f} V")
+    grid = np.linspace(low, high, 101)
+    current = np.interp(grid, saw, data["i(vsaw)"])
+    if not np.all(current > 0):
+        raise ValueError(f"{path}: the charge current does not flow into SAW")
+    return float(1 / np.mean(1 / current))
 
 
-def charge_slope(run):
-    """Charging slope in V/s at trim code 16 and cap code 0."""
-    charge = waveform.load(os.path.join(run, "charge.txt"))
-    held = list(charge)[0]
-    current = float(np.interp(SAW_HELD_V, charge[held], column(charge, "i(vsaw_dac)")))
-    bank = waveform.load(os.path.join(run, "bank.txt"))
-    frequency = list(bank)[0]
-    admittance = float(np.interp(BANK_FREQUENCY_HZ, bank[frequency], column(bank, "bank_admittance")))
-    capacitance = abs(admittance) / (2 * np.pi * BANK_FREQUENCY_HZ)
-    if not current > 0:
-        raise ValueError(f"charge current {current} A does not flow into SAW")
-    if not capacitance > 0:
-        raise ValueError("the bank shows no capacitance")
-    return current / capacitance, current, capacitance
+def capacitance(path):
+    """SAW's capacitance from the imaginary part of its admittance at a few frequencies."""
+    data = waveform.load(path)
+    frequency = data[list(data)[0]]
+    if "saw_admittance" not in data:
+        raise ValueError(f"{path}: no column saw_admittance")
+    values = data["saw_admittance"] / (2 * np.pi * frequency)
+    if not np.all(values > 0):
+        raise ValueError(f"{path}: SAW shows no capacitance")
+    if values.max() / values.min() - 1 > CAPACITANCE_SPREAD:
+        raise ValueError(f"{path}: SAW's capacitance moves with frequency ({values.min():.4g} to "
+                         f"{values.max():.4g} F)")
+    return float(values.mean())
+
+
+def run_noise(code, temp, environment, root):
+    folder = os.path.join(environment["SIGNOFF_DIR"], "noise")
+    os.makedirs(folder, exist_ok=True)
+    with open(environment["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    text = deck(header, environment["SIGNOFF_NETLIST"], code, temp, root)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+    return folder, text
+
+
+def figures(folder, vdd, deck_text, netlist_text):
+    def at(name):
+        return os.path.join(folder, name)
+
+    high_trip = trip(at("trip_high.txt"), "v(set)", "v(xload_high.set_n)", vdd)
+    low_trip = trip(at("trip_low.txt"), "v(rst)", "v(xload_low.hold)", vdd)
+    v_high, high_gain, _ = noise.comparator_rms(at("noise_high.txt"))
+    v_low, low_gain, _ = noise.comparator_rms(at("noise_low.txt"))
+
+    # every kit resistor must be a noise generator
+    resistors = kit_resistors(netlist_text, deck_text)
+    if not resistors:
+        raise ValueError("the deck holds no kit resistor, so the ladder's noise is missing")
+    silent = noise.silent_resistors(resistors, noise.generator_totals(at("generators_high.txt")),
+                                    noise.generator_totals(at("generators_low.txt")))
+    if silent:
+        raise ValueError(f"resistors without noise: {', '.join(silent)}")
+
+    vh, vl = first_row(at("bias.txt"), ["v(vh)", "v(vl)"])
+    current = charge_current(at("charge.txt"), vl, vh)
+    saw = capacitance(at("saw.txt"))
+    slope = current / saw
+    return {
+        "vh_v": vh,
+        "vl_v": vl,
+        "high_trip_v": high_trip,
+        "low_trip_v": low_trip,
+        "high_gain": high_gain,
+        "low_gain": low_gain,
+        "v_h_uv": v_high * 1e6,
+        "v_l_uv": v_low * 1e6,
+        "noise_rss_uv": float(np.hypot(v_high, v_low)) * 1e6,
+        "charge_current_ua": current * 1e6,
+        "saw_code0_pf": saw * 1e12,
+        "slope_mv_per_ns": slope * 1e-6,
+        "period_jitter_ps": noise.period_jitter(v_high, v_low, slope, DISCHARGE_RATIO) * 1e12,
+    }
 
 
 def main():
-    run = waveform.run_dir()
-    set_level = threshold(os.path.join(run, "latch_set.txt"), "v(xthreshold.set_n)")
-    reset_level = threshold(os.path.join(run, "latch_reset.txt"), "v(xthreshold.hold)")
-    high_trip, high_gain = trip(os.path.join(run, "sweep_high.txt"), "v(set)", set_level)
-    low_trip, low_gain = trip(os.path.join(run, "sweep_low.txt"), "v(rst)", reset_level)
+    environment = os.environ
+    root = os.getcwd()
+    temp = float(environment["SIGNOFF_TEMP"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    try:
+        measured = trim_bench.measure("trim_27C", trim.DEFAULT_CODE, TRIM_TEMP, environment)
+        code, clipped = trim.code_for(measured)
+        folder, deck_text = run_noise(code, temp, environment, root)
+        with open(environment["SIGNOFF_NETLIST"]) as handle:
+            netlist_text = handle.read()
+        results = figures(folder, vdd, deck_text, netlist_text)
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        sys.exit(f"jitter: {error}")
 
-    v_high = noise.input_rms(noise.spectrum_rms(os.path.join(run, "noise_high.txt"), "onoise_spectrum"), high_gain)
-    v_low = noise.input_rms(noise.spectrum_rms(os.path.join(run, "noise_low.txt"), "onoise_spectrum"), low_gain)
-    slope, current, capacitance = charge_slope(run)
-    sigma = noise.period_jitter(v_high, v_low, slope, DISCHARGE_RATIO)
-
-    print("note: period_jitter_ps is an estimate from .noise at the trip points, because ngspice "
-          "has no periodic noise analysis and its devices are silent in transient")
-    waveform.emit("high_trip_v", high_trip)
-    waveform.emit("high_gain", high_gain)
-    waveform.emit("low_trip_v", low_trip)
-    waveform.emit("low_gain", low_gain)
-    waveform.emit("charge_current_ua", current * 1e6)
-    waveform.emit("bank_code0_pf", capacitance * 1e12)
-    waveform.emit("v_h_uv", v_high * 1e6)
-    waveform.emit("v_l_uv", v_low * 1e6)
-    waveform.emit("slope_mv_per_ns", slope * 1e-6)
-    waveform.emit("period_jitter_ps", sigma * 1e12)
+    print("note: period_jitter_ps is an estimate from .noise at the comparators' trip points, "
+          "because ngspice has no periodic noise analysis and its devices are silent in transient")
+    print(f"untrimmed_27c_mhz = {measured:.5f}")
+    print(f"trim_code = {code}")
+    print(f"trim_code_clipped = {int(clipped)}")
+    for name, value in results.items():
+        waveform.emit(name, value)
 
 
 if __name__ == "__main__":

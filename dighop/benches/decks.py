@@ -1,0 +1,34 @@
+"""Decks of the command benches: the corner's header, the cells, and a stimulus from benches/."""
+import os
+import subprocess
+
+
+def compose(header, netlist, template, root):
+    """A whole deck from the header text, the cell netlist's path and a stimulus file."""
+    with open(os.path.join(root, template)) as handle:
+        stimulus = handle.read()
+    if "$ROOT" not in stimulus and ".include" not in stimulus:
+        raise ValueError(f"{template} includes no cells")
+    return header + f"\n.include {netlist}\n" + stimulus.replace("$ROOT", root)
+
+
+def start(folder, deck):
+    """Write a deck into its own folder and start ngspice on it."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    log = open(os.path.join(folder, "run.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def run_all(jobs):
+    """Run decks side by side, {folder: deck}, and fail when any ngspice run fails."""
+    started = {folder: start(folder, deck) for folder, deck in jobs.items()}
+    failed = []
+    for folder, (process, log) in started.items():
+        if process.wait() != 0:
+            failed.append(f"{folder} (exit {process.returncode})")
+        log.close()
+    if failed:
+        raise RuntimeError("ngspice failed in " + ", ".join(failed))

@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from dighop import lfsr
+from dighop.benches import decks, hop
+from test_clock import synthetic_run, with_dis_and_fixed
+
+
+def hopping(count=140, squeeze=False):
+    codes = [3] + lfsr.codes(count)
+    data, _ = synthetic_run(codes, step=2e-9)
+    data = with_dis_and_fixed(data, 0)
+    if squeeze:
+        # end a code-7 period 20 ns early
+        rising = np.flatnonzero(np.diff((data["v(clk)"] > 0.9).astype(int)) == 1)
+        period = codes.index(7, 20)
+        edge = rising[period + 1]
+        data["v(clk)"][edge - 10:edge + 1] = 1.8
+        data["v(dis)"] = 1.8 - data["v(clk)"]
+    return data, codes
+
+
+def held(period=1 / 3.0e6):
+    time = np.arange(0, 9e-6, 1e-9)
+    clk = np.where((time % period) < 0.7 * period, 1.8, 0.0)
+    return {"time": time, "v(clk)": clk}
+
+
+def test_nominal_hops_against_code_7():
+    data, _ = hopping()
+    figures = hop.judge(data, held(), 1.8)
+    assert figures["codes_visited"] == 8
+    assert figures["wrong_codes"] == 0
+    assert figures["code7_period_ns"] == pytest.approx(333.33, rel=2e-3)
+    assert figures["min_period_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_a_slow_reference_lowers_the_ratio():
+    data, _ = hopping()
+    figures = hop.judge(data, held(period=2 / 3.0e6), 1.8)
+    assert figures["min_period_ratio"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_a_short_hop_is_found():
+    data, _ = hopping(squeeze=True)
+    figures = hop.judge(data, held(), 1.8)
+    assert figures["shortest_hop_ns"] == pytest.approx(312.0, abs=1.0)
+    assert figures["min_period_ratio"] == pytest.approx(0.936, abs=0.004)
+
+
+def test_too_few_hops_fail():
+    data, _ = hopping(count=100)
+    with pytest.raises(ValueError, match="hop periods"):
+        hop.judge(data, held(), 1.8)
+
+
+def test_a_dead_reference_fails():
+    data, _ = hopping()
+    dead = held()
+    dead["v(clk)"][:] = 0
+    with pytest.raises(ValueError):
+        hop.judge(data, dead, 1.8)
+
+
+def test_compose_needs_cells(tmp_path):
+    (tmp_path / "bench.sp").write_text("* stimulus\nV1 a 0 1\n.end\n")
+    with pytest.raises(ValueError):
+        decks.compose("* header\n", "cells.spice", "bench.sp", str(tmp_path))
+    (tmp_path / "bench.sp").write_text("* stimulus\n.include $ROOT/spice/dighop_core.spice\n.end\n")
+    deck = decks.compose("* header\n", "cells.spice", "bench.sp", str(tmp_path))
+    assert f".include {tmp_path}/spice/dighop_core.spice" in deck
+    assert deck.index(".include cells.spice") < deck.index("dighop_core")
