@@ -1,5 +1,6 @@
 """Decks of the command benches: the corner's header, the cells, and a stimulus from benches/."""
 import os
+import re
 import subprocess
 
 
@@ -32,3 +33,17 @@ def run_all(jobs):
         log.close()
     if failed:
         raise RuntimeError("ngspice failed in " + ", ".join(failed))
+
+
+def at_code(header, netlist, template, code, temp, root):
+    """A deck from a stimulus with one '.param trim_code=' line, at a trim code and temperature."""
+    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
+    if count != 1:
+        raise ValueError(f"the header holds {count} .temp lines, one expected")
+    with open(os.path.join(root, template)) as handle:
+        stimulus = handle.read()
+    stimulus, count = re.subn(r"^\.param trim_code=\d+$", f".param trim_code={code}", stimulus,
+                              flags=re.M)
+    if count != 1:
+        raise ValueError(f"{template} must hold one '.param trim_code=' line")
+    return header + f"\n.include {netlist}\n" + stimulus.replace("$ROOT", root)

@@ -1,6 +1,5 @@
 """jitter bench: trim at 27 C, then the comparators' .noise and the code-0 slope at the corner."""
 import os
-import re
 import subprocess
 import sys
 
@@ -8,6 +7,7 @@ import numpy as np
 
 from dighop import noise, trim, waveform
 from dighop.benches import trim as trim_bench
+from dighop.benches import decks
 
 TEMPLATE = "benches/jitter.sp"
 TRIM_TEMP = 27.0
@@ -21,16 +21,7 @@ CAPACITANCE_SPREAD = 0.02
 
 
 def deck(header, netlist, code, temp, root):
-    """Header at the corner's temperature, the cells, and the noise deck at a trim code."""
-    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
-    if count != 1:
-        raise ValueError(f"the header holds {count} .temp lines, one expected")
-    with open(os.path.join(root, TEMPLATE)) as handle:
-        body = handle.read()
-    body, count = re.subn(r"^\.param trim_code=\d+$", f".param trim_code={code}", body, flags=re.M)
-    if count != 1:
-        raise ValueError(f"{TEMPLATE} must hold one '.param trim_code=' line")
-    return header + f"\n.include {netlist}\n" + body
+    return decks.at_code(header, netlist, TEMPLATE, code, temp, root)
 
 
 def instance(line):

@@ -1,12 +1,12 @@
 """trim bench: trim at 27 C by the product's procedure, then measure at the row's temperature."""
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
 
 from dighop import clock, trim, waveform
+from dighop.benches import decks
 
 TEMPLATE = "benches/trim.sp"
 TRIM_TEMP = 27.0
@@ -15,17 +15,7 @@ PERIODS = 8
 
 
 def deck(header, netlist, code, temp, root):
-    """Header at the wanted temperature, the cells, and the fixed-mode stimulus at a code."""
-    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
-    if count != 1:
-        raise ValueError(f"the header holds {count} .temp lines, one expected")
-    with open(os.path.join(root, TEMPLATE)) as handle:
-        stimulus = handle.read()
-    stimulus, count = re.subn(r"^\.param trim_code=\d+$", f".param trim_code={code}", stimulus,
-                              flags=re.M)
-    if count != 1:
-        raise ValueError(f"{TEMPLATE} must hold one '.param trim_code=' line")
-    return header + f"\n.include {netlist}\n" + stimulus.replace("$ROOT", root)
+    return decks.at_code(header, netlist, TEMPLATE, code, temp, root)
 
 
 def check_code(data, code, vdd):

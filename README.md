@@ -40,13 +40,43 @@ bottom, where they sit at the same voltage as SAW.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads),
-not from an extracted layout, and names the run that made it. Runs are `signoff sim
-signoff/dighop.toml BENCH --corner CORNER`. The full table of rows and corners is printed by
-`signoff run signoff/dighop.toml`, and the rows not met yet stand in `signoff/pending`.
+not from an extracted layout. All of them come from one run, the sign-off of commit 66ee634
+(`signoff run signoff/dighop.toml`) at the tt, ss_cold and ff_hot corners. Each gives the
+worst corner, and the mismatch rows the worst of their samples at tt. Rows not yet built
+stand in `signoff/pending`.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Whole clock, wrong or missing periods | 0 | 0 | clock, tt |
+| Whole clock, wrong or missing periods | 0 | 0 | every corner |
+| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.458 MHz | tt, 85 C |
+| Untrimmed frequency at code 16 (reported) | none | 1.986 to 3.461 MHz | ss_cold, ff_hot |
+| Charge current at code 0 against code 16 | at most -25% | -29.9% | ff_hot |
+| Charge current at code 31 against code 16 | at least +25% | +28.0% | ff_hot |
+| Largest trim step | at most 2% | 1.899% | tt |
+| Largest trim step, 20 mismatch samples | at most 2% | 1.959% | tt |
+| Smallest trim step, 20 mismatch samples | at least 0% | 1.832% | tt |
+| Period step against nominal | 0.6 to 1.4 | 1.025 to 1.074 | ss_cold, ff_hot |
+| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.029 to 1.109 | tt |
+| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.9977 | ff_hot |
+| Codes visited in 128 hops | 8 | 8 | every corner |
+| RMS period jitter, .noise estimate | at most 300 ps | 265.5 ps | ff_hot |
+| Supply current, 1.8 V, 27 C | at most 60 uA | 44.1 uA | tt |
+| V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot |
+| V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold |
+| Start-up from a supply ramp | at most 50 us | 20.1 us | tt |
+
+The jitter stretch goal of 150 ps is missed at every corner (190.6 to 265.5 ps). The spur
+reduction, the model's agreement with the transistors and the sequencer's logic bench, reset
+test and flow are not built yet.
+
+The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the bench trims the part at 27 C, takes each comparator's output
+noise at its trip point from .noise (100 kHz to 10 GHz), refers it to the input through the
+comparator's gain, and divides by the ramp's slope at code 0.
+
+Two blocks draw more than the plan's budget table gave them: the DAC about 21 uA at code 16
+(its gate-bus feed alone is 9.8 uA) and comp_hi about 10 uA. The whole clock, sequencer
+included, stays at 44 uA.
 
 ## Use
 
