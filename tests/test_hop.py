@@ -70,3 +70,12 @@ def test_compose_needs_cells(tmp_path):
     deck = decks.compose("* header\n", "cells.spice", "bench.sp", str(tmp_path))
     assert f".include {tmp_path}/spice/dighop_core.spice" in deck
     assert deck.index(".include cells.spice") < deck.index("dighop_core")
+
+
+def test_run_all_runs_decks_and_fails_on_a_broken_one(tmp_path):
+    good = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    broken = "* broken\n.include /nonexistent/cells.spice\nV1 a 0 1\n.op\n.end\n"
+    decks.run_all({str(tmp_path / "good"): good})
+    assert "v(a) = 1" in (tmp_path / "good" / "run.log").read_text()
+    with pytest.raises(RuntimeError, match="broken"):
+        decks.run_all({str(tmp_path / "good"): good, str(tmp_path / "broken"): broken})

@@ -1,6 +1,5 @@
 """jitter bench: trim at 27 C, then the comparators' .noise and the code-0 slope at the corner."""
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -122,17 +121,10 @@ def capacitance(path):
 
 def run_noise(code, temp, environment, root):
     folder = os.path.join(environment["SIGNOFF_DIR"], "noise")
-    os.makedirs(folder, exist_ok=True)
     with open(environment["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     text = deck(header, environment["SIGNOFF_NETLIST"], code, temp, root)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+    decks.run_all({folder: text})
     return folder, text
 
 

@@ -1,6 +1,5 @@
 """trim bench: trim at 27 C by the product's procedure, then measure at the row's temperature."""
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -37,17 +36,9 @@ def fixed_mhz(data, vdd):
 
 def measure(name, code, temp, environment):
     folder = os.path.join(environment["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    root = os.getcwd()
     with open(environment["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(header, environment["SIGNOFF_NETLIST"], code, temp, root))
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+    decks.run_all({folder: deck(header, environment["SIGNOFF_NETLIST"], code, temp, os.getcwd())})
     vdd = float(environment["SIGNOFF_VDD"])
     data = waveform.load(os.path.join(folder, "trim.txt"))
     check_code(data, code, vdd)
