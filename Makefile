@@ -4,9 +4,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid sizing cosim synth wireloads test signoff clock clean
+.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock clean
 
-all: gmid sizing cosim synth
+all: gmid sizing cosim synth layout
 
 # gm/ID tables
 # typical at 27 C, slow at -20 C and fast at 85 C for the headroom and range checks
@@ -48,9 +48,19 @@ $(SEQUENCER)/sequencer_hd.spice: $(SEQUENCER)/sequencer_hd.v tools/hd2spice.py
 	$(PYTHON) tools/hd2spice.py $< --out $@ --name sequencer_hd \
 	    --ports VDD VSS CLK EN FIXED T6 T5 T4 T3 T2 T1 T0
 
+# Drawn cells: GDS in build/gds (never committed), and the datasheet's PNG of each
+# cell in doc/img, committed and regenerated only on request.
+DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
+layout: $(patsubst %,$(BUILD)/gds/%.gds,$(DRAWN))
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py --out $(BUILD)/gds
+layout-plots:
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py --out $(BUILD)/gds --png doc/img/layout_$$cell.png || exit 1; done
+
+# Schematics of the cells that are not drawn yet carry estimated wire loads
 wireloads:
 	$(PYTHON) tools/wireload.py --check spice/vtoi.spice spice/dac.spice spice/comp_hi.spice \
-	    spice/comp_lo.spice spice/control.spice spice/bank.spice
+	    spice/control.spice spice/bank.spice
 
 # Whole clock at typical, then every period with its code
 clock: all
