@@ -60,7 +60,7 @@ layout-plots:
 # Schematics of the cells that are not drawn yet carry estimated wire loads
 wireloads:
 	$(PYTHON) tools/wireload.py --check spice/vtoi.spice spice/dac.spice \
-	    spice/control.spice spice/bank.spice
+	    spice/control.spice
 
 # Whole clock at typical, then every period with its code
 clock: all
