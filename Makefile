@@ -2,6 +2,7 @@
 # transistor netlist. Nothing here is committed; everything lands in build/.
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 
 .PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock clean
@@ -41,9 +42,9 @@ $(COSIM)/sequencer_cosim.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 # Sequencer in sky130_fd_sc_hd cells, as transistors
 SEQUENCER := $(BUILD)/sequencer
 synth: $(SEQUENCER)/sequencer_hd.spice
-$(SEQUENCER)/sequencer_hd.v: rtl/sequencer.sv tools/synth_sequencer.ys
+$(SEQUENCER)/sequencer_hd.v: rtl/sequencer.sv tools/synth_sequencer.tcl
 	@mkdir -p $(dir $@)
-	yosys -q -l $(SEQUENCER)/yosys.log -s tools/synth_sequencer.ys
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l $(SEQUENCER)/yosys.log -c tools/synth_sequencer.tcl
 $(SEQUENCER)/sequencer_hd.spice: $(SEQUENCER)/sequencer_hd.v tools/hd2spice.py
 	$(PYTHON) tools/hd2spice.py $< --out $@ --name sequencer_hd \
 	    --ports VDD VSS CLK EN FIXED T6 T5 T4 T3 T2 T1 T0
@@ -57,17 +58,16 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 layout-plots:
 	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py --out $(BUILD)/gds --png doc/img/layout_$$cell.png || exit 1; done
 
-# Schematics of the cells that are not drawn yet carry estimated wire loads
 wireloads:
-	$(PYTHON) tools/wireload.py --check spice/vtoi.spice spice/dac.spice \
-	    spice/control.spice
+	$(PYTHON) tools/wireload.py --check spice/vtoi.spice spice/dac.spice spice/comp_hi.spice \
+	    spice/comp_lo.spice spice/control.spice spice/bank.spice
 
-# Whole clock at typical, then every period with its code
+# Whole clock at typical, untrimmed at TRIM = 16, then every period with its code
 clock: all
 	signoff sim signoff/dighop.toml clock --corner tt
-	$(PYTHON) -m dighop.periods $(BUILD)/signoff/dighop.sim.clock/spec/clock/tt/clock.txt
+	$(PYTHON) -m dighop.periods $(BUILD)/signoff/dighop.sim.clock/spec/clock/tt --png $(BUILD)/clock_periods.png
 
-test: all
+test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

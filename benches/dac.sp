@@ -8,7 +8,7 @@ Ven en 0 {vdd}
 
 * bias, the DAC, and the comparators' share of NB and PB
 Xvtoi vdd 0 vref en nb pb vh vl vlh vtoi
-Xdac vdd 0 nb en dis trim4 trim3 trim2 trim1 trim0 saw dac
+Xdac vdd 0 nb en dis 0 trim4 trim3 trim2 trim1 trim0 saw dac
 Xhigh vdd 0 saw vh nb set comp_hi
 Xlow vdd 0 saw vl pb rst comp_lo
 

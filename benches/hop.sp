@@ -1,5 +1,6 @@
 * DIGHOP hop bench: 128 hops from the reset seed (run by dighop/benches/hop.py)
-* Timed for the slowest corner, about 500 ns a hop period at trim code 16.
+* Timed for the slowest corner, about 500 ns a hop period at trim code 16. The operating
+* point holds the clock stopped with its biases settled, and EN rises at 0.1 us.
 
 .include $ROOT/spice/dighop_core.spice
 
@@ -9,7 +10,7 @@ Vref vref_src 0 {vref}
 Rref vref_src vref 10k
 
 * pins through their drivers
-Ven en_src 0 pwl(0 0 0.5u 0 0.5005u {vdd})
+Ven en_src 0 pwl(0 0 0.1u 0 0.1005u {vdd})
 Ren en_src en 1k
 Vlow low 0 0
 Vhigh high 0 {vdd}
@@ -21,27 +22,16 @@ Rtrim1 low trim1 1k
 Rtrim0 low trim0 1k
 
 * hopping clock
-Xhop vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis clk dighop_core
+Xhop vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis run clk dighop_core
 Cclk clk 0 0.5p
 
 * sequencer, co-simulated
-Aseq_in [dis en fixed] [seq_clk seq_en seq_fixed] seq_adc
-.model seq_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
-Aseq [seq_fixed seq_en seq_clk] [seq_t6 seq_t5 seq_t4 seq_t3 seq_t2 seq_t1 seq_t0] seq_cosim
+.include $ROOT/benches/sequencer.inc
 .model seq_cosim d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=400p
-Aseq_out [seq_t6 seq_t5 seq_t4 seq_t3 seq_t2 seq_t1 seq_t0] [t6_drv t5_drv t4_drv t3_drv t2_drv t1_drv t0_drv] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-Rt6 t6_drv t6 2k
-Rt5 t5_drv t5 2k
-Rt4 t4_drv t4 2k
-Rt3 t3_drv t3 2k
-Rt2 t2_drv t2 2k
-Rt1 t1_drv t1 2k
-Rt0 t0_drv t0 2k
 
 .control
 save v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 1n 76u
+tran 1n 68u
 set wr_singlescale
 set wr_vecnames
 wrdata hop.txt v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)

@@ -24,7 +24,7 @@ Rtrim0 trim0_src trim0 1k
 
 * core, charging at code 0, with SAW held by Vsaw
 Xvtoi vdd 0 vref en nb pb vh vl vlh vtoi
-Xdac vdd 0 nb en 0 trim4 trim3 trim2 trim1 trim0 saw dac
+Xdac vdd 0 nb en 0 0 trim4 trim3 trim2 trim1 trim0 saw dac
 Xhi vdd 0 saw vh nb set comp_hi
 Xlo vdd 0 saw vl pb rst comp_lo
 Xbank vdd 0 saw vlh 0 vdd vdd vdd vdd vdd vdd vdd bank
@@ -32,10 +32,11 @@ Vsaw saw 0 dc 0.65 ac 1
 
 * latch loads
 * Each comparator drives a latch whose other input holds the state before its trip (RST high
-* keeps hold low, SET high keeps set_n low). The latch then acts as a plain gate at its
-* threshold and cannot regenerate in the small-signal analyses.
-Xload_high vdd 0 en set vdd saw dis_high clk_high control
-Xload_low vdd 0 en vdd rst idle dis_low clk_low control
+* keeps latch_q low, SET high keeps set_n low). The latch then acts as a plain gate at its
+* threshold and cannot regenerate in the small-signal analyses. Each load's SAW hold sits on
+* its own grounded node, because its run register may settle either way at a trip point.
+Xload_high vdd 0 en pb set vdd idle idle dis_high hold_high run_high clk_high control
+Xload_low vdd 0 en pb vdd rst idle idle dis_low hold_low run_low clk_low control
 Vidle idle 0 0
 Cdis_high dis_high 0 100f
 Cclk_high clk_high 0 0.5p
@@ -71,19 +72,19 @@ set high_point = $&high_trip
 
 * comp_lo trip, in three sweeps because its gain is about ten times higher
 dc Vsaw $low_start $low_stop 2m
-meas dc low_coarse when v(rst)=v(xload_low.hold)
+meas dc low_coarse when v(rst)=v(xload_low.latch_q)
 let low_start = low_coarse - 2m
 let low_stop = low_coarse + 2m
 set low_start = $&low_start
 set low_stop = $&low_stop
 dc Vsaw $low_start $low_stop 100u
-meas dc low_middle when v(rst)=v(xload_low.hold)
+meas dc low_middle when v(rst)=v(xload_low.latch_q)
 let low_start = low_middle - 100u
 let low_stop = low_middle + 100u
 set low_start = $&low_start
 set low_stop = $&low_stop
 dc Vsaw $low_start $low_stop 2u
-meas dc low_trip when v(rst)=v(xload_low.hold)
+meas dc low_trip when v(rst)=v(xload_low.latch_q)
 set low_point = $&low_trip
 
 * output noise at each trip point, from 10 Hz for the gain
@@ -99,7 +100,7 @@ wrdata noise_high.txt onoise_spectrum inoise_spectrum
 
 alter Vsaw dc = $low_point
 op
-wrdata trip_low.txt v(saw) v(rst) v(xload_low.hold)
+wrdata trip_low.txt v(saw) v(rst) v(xload_low.latch_q)
 noise v(rst) Vsaw dec 20 10 10G 1
 print all > generators_low.txt
 setplot previous

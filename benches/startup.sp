@@ -1,4 +1,5 @@
-* DIGHOP startup bench: supply ramp of 10 us with EN high, hopping, until the codes change
+* DIGHOP startup bench: supply ramp of 10 us with EN high, hopping, then a restart from EN
+* EN is low from 32 us to 37 us, a long stop after which the clock must start settled.
 
 .include $ROOT/spice/dighop_core.spice
 
@@ -6,7 +7,9 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vref vref_src 0 {vref}
 Rref vref_src vref 10k
-Ren vdd en 1k
+Ven_gate en_gate 0 pwl(0 1 32u 1 32.0005u 0 37u 0 37.0005u 1)
+Ben en_drv 0 V = v(vdd) * v(en_gate)
+Ren en_drv en 1k
 Vlow low 0 0
 Vhigh high 0 {vdd}
 Rfixed low fixed 1k
@@ -16,31 +19,18 @@ Rtrim2 low trim2 1k
 Rtrim1 low trim1 1k
 Rtrim0 low trim0 1k
 
-Xcore vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis clk dighop_core
+Xcore vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis run clk dighop_core
 Cclk clk 0 0.5p
 
-* sequencer, co-simulated. Its supply ramps with VDD, so it sees EN high from the start and
-* never gets the reset that EN low would give; the register starts from all zeros.
-Ven_logic en_logic 0 {vdd}
-Aseq_in [dis en_logic fixed] [seq_clk seq_en seq_fixed] seq_adc
-.model seq_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
-Aseq [seq_fixed seq_en seq_clk] [seq_t6 seq_t5 seq_t4 seq_t3 seq_t2 seq_t1 seq_t0] seq_cosim
+* sequencer, co-simulated
+.include $ROOT/benches/sequencer.inc
 .model seq_cosim d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=400p
-Aseq_out [seq_t6 seq_t5 seq_t4 seq_t3 seq_t2 seq_t1 seq_t0] [t6_drv t5_drv t4_drv t3_drv t2_drv t1_drv t0_drv] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-Rt6 t6_drv t6 2k
-Rt5 t5_drv t5 2k
-Rt4 t4_drv t4 2k
-Rt3 t3_drv t3 2k
-Rt2 t2_drv t2 2k
-Rt1 t1_drv t1 2k
-Rt0 t0_drv t0 2k
 
 .control
-save v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 1n 30u uic
+save v(clk) v(dis) v(en) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+tran 1n 43u uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+wrdata startup.txt v(clk) v(dis) v(en) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .endc
 .end

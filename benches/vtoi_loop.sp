@@ -20,7 +20,7 @@ Xladder vdd 0 vref en nb_spare pb_spare vh_spare vl_spare vlh_spare vtoi
 Vsaw saw 0 0.65
 Vhigh vh 0 1.0
 Vlow vl 0 0.3
-Xdac vdd 0 nb en 0 vdd 0 0 0 0 saw dac
+Xdac vdd 0 nb en 0 0 vdd 0 0 0 0 saw dac
 Xhigh vdd 0 saw vh nb set comp_hi
 Xlow vdd 0 saw vl pb rst comp_lo
 

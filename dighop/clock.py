@@ -1,7 +1,7 @@
 """Periods of the clock, the code of each, and the check against the sequencer's reference."""
 import numpy as np
 
-from dighop import waveform
+from dighop import lfsr, waveform
 
 CODES = 8
 UNITS = 7
@@ -48,29 +48,138 @@ def clock_periods(data, vdd, clk="v(clk)"):
     return waveform.periods(edges)
 
 
-def judge(lengths, codes, expected, tolerance=0.02):
-    """Count the bad periods of a run.
+# A CLK edge and its DIS edge lie within this of each other
+PAIR_WINDOW = 5e-9
+# No CLK pulse, high or low, is shorter than this
+MIN_PULSE = 10e-9
 
-    A period is bad when its code differs from the expected one, when its length is more
-    than `tolerance` from the mean length of its code in the run, or when it is missing
-    (fewer periods came than were expected).
+
+def edges(data, vdd, clk="v(clk)", dis="v(dis)"):
+    """Rising and falling edges of CLK and DIS."""
+    time = data["time"]
+    found = {}
+    for name, column in (("clk", clk), ("dis", dis)):
+        if column not in data:
+            raise KeyError(f"{column} is not in the waveform")
+        for label, direction in (("rise", +1), ("fall", -1)):
+            found[f"{name}_{label}"] = waveform.crossings(time, data[column], vdd / 2, direction, 0.2 * vdd)
+    return found
+
+
+def _nearest(times, at, before, after):
+    """Index of an edge within [at - before, at + after], or None."""
+    if times.size == 0:
+        return None
+    index = int(np.searchsorted(times, at - before))
+    if index < times.size and times[index] <= at + after:
+        return index
+    return None
+
+
+def judge(events, en_high, fixed_high, measured, references, end, tolerance=0.02,
+          sequence=None, restart_window=20e-9):
+    """Judge a whole run of the clock, period by period, with its stops and restarts.
+
+    events holds the edge times (clk_rise, clk_fall, dis_rise, dis_fall, en_rise). en_high
+    and fixed_high give the level of EN and FIXED at each rising edge of DIS. measured is the code seen at each CLK rising edge and references the
+    held period of each code. The run starts at the first CLK rising edge, with the
+    sequencer in reset. A DIS rising edge with EN low stops the clock after that discharge,
+    and the next CLK rising edge must come when EN is high again. Edges after `end` are not
+    judged. Returns the count of bad items and what each was.
     """
-    lengths = np.asarray(lengths, dtype=float)
-    if len(codes) != len(lengths):
-        raise ValueError("one code is needed for each period")
-    if len(expected) == 0:
-        raise ValueError("no expected periods")
-    count = min(len(lengths), len(expected))
-    wrong_code = [k for k in range(count) if codes[k] != expected[k]]
-    means = {}
-    for code in set(codes[:count]) - {None}:
-        means[code] = np.mean([lengths[k] for k in range(count) if codes[k] == code])
-    wrong_length = [k for k in range(count) if codes[k] is not None
-                    and abs(lengths[k] / means[codes[k]] - 1) > tolerance]
-    missing = len(expected) - count
-    bad = len(set(wrong_code) | set(wrong_length)) + missing
-    return {"bad": bad, "wrong_code": wrong_code, "wrong_length": wrong_length,
-            "missing": missing, "means": means}
+    clk_rise = np.asarray(events["clk_rise"], dtype=float)
+    clk_fall = np.asarray(events["clk_fall"], dtype=float)
+    dis_rise = np.asarray(events["dis_rise"], dtype=float)
+    dis_fall = np.asarray(events["dis_fall"], dtype=float)
+    en_rises = np.asarray(events["en_rise"], dtype=float)
+    sequence = sequence or (lambda fixed: lfsr.codes(len(fixed), fixed=fixed) if fixed else [])
+    if clk_rise.size < 2:
+        raise ValueError("fewer than two CLK rising edges")
+    if len(en_high) != dis_rise.size or len(fixed_high) != dis_rise.size:
+        raise ValueError("one EN and one FIXED level are needed at each rising edge of DIS")
+    if len(measured) != clk_rise.size:
+        raise ValueError("one measured code is needed at each CLK rising edge")
+    missing = sorted(set(range(8)) - set(references))
+    if missing:
+        raise ValueError(f"no reference period for codes {missing}")
+
+    problems = []
+    start = clk_rise[0]
+    judged = lambda when: start - PAIR_WINDOW <= when <= end
+
+    # every falling CLK edge has its DIS edge, and every rising DIS edge its CLK edge
+    for when in clk_fall[[judged(x) for x in clk_fall]]:
+        if _nearest(dis_rise, when, PAIR_WINDOW, 0.0) is None:
+            problems.append(("CLK fell with no DIS edge", when))
+    for when in dis_rise[[judged(x) for x in dis_rise]]:
+        if when < end - PAIR_WINDOW and _nearest(clk_fall, when, 0.0, PAIR_WINDOW) is None:
+            problems.append(("DIS rose with no CLK edge", when))
+
+    # runt pulses
+    for rise in clk_rise:
+        fall = clk_fall[clk_fall > rise]
+        if fall.size and judged(fall[0]) and fall[0] - rise < MIN_PULSE:
+            problems.append(("short CLK high pulse", rise))
+    for fall in clk_fall:
+        rise = clk_rise[clk_rise > fall]
+        if rise.size and judged(rise[0]) and rise[0] - fall < MIN_PULSE:
+            problems.append(("short CLK low pulse", fall))
+
+    # walk the run: each period's code and length, each stop and restart
+    periods = []
+    segment_fixed = []
+    segment_first = 0
+    expected = {}
+
+    def close_segment():
+        codes = sequence(segment_fixed)
+        for offset, code in enumerate(codes):
+            expected[segment_first + offset + 1] = code
+
+    index = 0
+    expected[0] = 3
+    while index < clk_rise.size - 1 and clk_rise[index] <= end:
+        rise = clk_rise[index]
+        inside = np.flatnonzero((dis_rise > rise) & (dis_rise < clk_rise[index + 1]))
+        if inside.size != 1:
+            problems.append((f"{inside.size} DIS rising edges in one period", rise))
+            index += 1
+            continue
+        edge = int(inside[0])
+        segment_fixed.append(bool(fixed_high[edge]))
+        following = clk_rise[index + 1]
+        fall = _nearest(dis_fall, dis_rise[edge], 0.0, following - dis_rise[edge])
+        if en_high[edge]:
+            if fall is None or not dis_fall[fall] <= following <= dis_fall[fall] + PAIR_WINDOW:
+                problems.append(("CLK did not rise with DIS falling", rise))
+            periods.append((index, rise, following - rise))
+        else:
+            # a stop: CLK stays low until EN is high again and the discharge is over
+            close_segment()
+            en_back = en_rises[en_rises > dis_rise[edge]]
+            if en_back.size == 0:
+                problems.append(("CLK restarted with EN low", following))
+            else:
+                due = max(en_back[0], dis_fall[fall] if fall is not None else dis_rise[edge])
+                if not due <= following <= due + restart_window:
+                    problems.append(("restart not when EN rose", following))
+            segment_fixed = []
+            segment_first = index + 1
+            expected[index + 1] = 3
+        index += 1
+    close_segment()
+
+    for index, rise, length in periods:
+        code = expected.get(index)
+        if measured[index] != code:
+            problems.append((f"code {measured[index]} where {code} was due", rise))
+            continue
+        if abs(length / references[code] - 1) > tolerance:
+            problems.append((f"period {length * 1e9:.2f} ns against {references[code] * 1e9:.2f} ns of code {code}", rise))
+
+    codes = [expected.get(index) for index, _, _ in periods]
+    return {"bad": len(problems), "problems": problems, "periods": periods, "codes": codes,
+            "expected": expected}
 
 
 def follow(data, vdd, reference):

@@ -79,22 +79,3 @@ def settle_time(starts, lengths, codes, tolerance=0.02, tail=0.5):
     if first_good is None or not changes:
         return None
     return float(max(starts[first_good], starts[changes[0]]))
-
-
-def held_periods(lengths, codes_at_start, codes_at_end, count):
-    """Mean of the last `count` periods of each code, dropping periods that hold a code step.
-
-    A period counts for a code only when the unit lines carry that code at both its ends.
-    Returns the eight means in code order, and fails when a code has fewer clean periods.
-    """
-    lengths = np.asarray(lengths, dtype=float)
-    if not (len(codes_at_start) == len(codes_at_end) == lengths.size):
-        raise ValueError("one code at each end of every period is needed")
-    means = []
-    for code in range(clock.CODES):
-        clean = [length for length, first, last in zip(lengths, codes_at_start, codes_at_end)
-                 if first == last == code]
-        if len(clean) < count:
-            raise ValueError(f"code {code} holds {len(clean)} whole periods, {count} needed")
-        means.append(float(np.mean(clean[-count:])))
-    return np.array(means)

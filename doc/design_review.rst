@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and
 worked from the requirements and the plan alone. Each fault below was shown with a failing
 case worked by hand from the kit's model files. The plan was fixed for every one of them and
-no requirement was eased. A second reading of the plan found cases 10 and 11, and a reading of the fixed budgets found cases 12 to 15.
+no requirement was eased. A second reading of the plan found cases 10 and 11, and a reading of the fixed budgets found cases 12 to 15. The review of the first landed clock (netlists read, trial decks run at each corner, waveforms measured again with separate code) found cases 16 to 22, and a reading of the plan's changes for them found cases 23 to 26.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,83 @@ no requirement was eased. A second reading of the plan found cases 10 and 11, an
      - Fails trim_step_mismatch
      - Units are pfet_01v8 of about 110 um^2 at gm/ID 6, with pfet_01v8_lvt cascodes.
      - dac bench with 20 mismatch samples
+   * - 16
+     - EN dropped for 110 ns mid-ramp or mid-discharge collapsed the biases, and the first
+       periods after re-enable were 303.8 ns against 387.6 ns held at tt (-21.6%), +17% at
+       ss_cold, taking 3 to 5 us to come within 2%.
+     - Cut periods in a mode change
+     - The biases stay powered through a stop. EN acts only through the run register, so the
+       first period after a restart runs on settled biases.
+     - clock bench with EN dropped for 100 ns and 1 us, mid-ramp and mid-discharge, at every
+       corner; startup bench's restart from EN
+   * - 17
+     - EN acted at once. Falling mid-discharge it cut CLK's low pulse to 20.7 ns and the
+       period by 5.7%, CLK idled high, and the grounded twin bus made the first period after
+       a restart 1.26 to 1.87 us.
+     - A cut and a swallowed period
+     - Run takes EN on the rising edge of DIS and gates CLK, so a stop ends a whole period
+       with CLK low. NSB stays biased.
+     - the same clock bench cases, which pair every CLK edge with a DIS edge
+   * - 18
+     - The clock bench judged each period against the mean of its own code in the run, never
+       counted a missing period and never judged the first 6 us.
+     - The function rows could miss a cut or swallowed period
+     - Every period is judged against a held run of its code at the same corner, CLK and DIS
+       edges are paired, and the run starts settled, so every period is judged.
+     - tests/test_clock.py plants a period cut 10% short, a doubled period and every period of
+       a code that comes once 5% short
+   * - 19
+     - DIS was high 42.3 ns against 344.4 ns of ramp at code 3, a ratio of 8.1 where N = 4
+       gives about 4, because each rise of DIS kicked the twin's gate bus by 76 mV.
+     - The design did not do what its equations say
+     - Smaller twin units at the same density and a 4 pF bypass on NSB. The kick is 6.6 mV
+       and the net discharge 3.81 to 4.04 I_ch across the corners.
+     - clock bench's discharge_ratio_min and discharge_ratio_max, held to 3.6 to 4.4 by rows
+       of the project's configuration
+   * - 20
+     - At 85 C the last trimmed periods still shrank, and the hop bench's code-7 reference
+       was 0.2% long with 10 start-up periods among its 128 hops.
+     - Figures taken before settling
+     - Every held run must give periods that agree within 0.2%, else its bench fails, and
+       the hops are counted after the first period of a run that starts settled.
+     - trim, codes, hop and clock benches (dighop/benches/held.py)
+   * - 21
+     - CI took about 45 minutes on 8 cores and a loaded run 254 CPU-minutes, and the clock
+       bench at ff_hot passed its 20-minute time-out.
+     - Nothing more could land on a small or busy machine
+     - Runs start from a settled operating point, the held runs stop after a few periods, and
+       the DAC's unit groups are single instances with m and mult.
+     - the README's table of bench times from a clean-clone run
+   * - 22
+     - The jitter estimate integrates from 100 kHz. From 10 Hz the tt figure is 20% higher.
+     - Wording, the figure's band must be stated
+     - The README states the band. The noise below 100 kHz goes into the phase-noise budget.
+     - README; the phase-noise budget is listed in signoff/pending
+   * - 23
+     - Holding SAW at VSS while stopped made the first ramp after a restart start from 0 V,
+       so the first period was 32.5% long.
+     - Breaks function in a mode change
+     - While stopped, SAW is held at VLH and the charge current is steered into a dump, and
+       both are released together when run rises.
+     - clock bench's restart periods, startup bench's restart
+   * - 24
+     - With CLK = not DIS the clock could not idle low, a run register clocked by DIS never
+       rises after a power-up with EN high, and gating CLK on the falling edge races it.
+     - Extra edge or no start
+     - Run takes EN on the rising edge of DIS, about one discharge before CLK could rise, is
+       set without a DIS edge once EN is high and a power-up timer has run, and resets the
+       sequencer.
+     - clock bench, startup bench with EN high from power-up
+   * - 25
+     - A comparator row of 300 ps allows 0.558 mV per comparator, so a comp_hi slip from
+       0.30 to 0.55 mV passes its cell row while the clock reads 426 ps.
+     - A cell row that points at nothing
+     - The locked row stays, and each comparator's configuration adds its allocation of
+       0.30 mV as a row.
+     - comp_hi_allocation, comp_lo_allocation, and the planted fault of comp_lo's tail
+   * - 26
+     - The bank row's nominal step was f(3)/f(c) of the code-3 capacitance, so a bank drawn
+       exactly to plan read 5.3% off.
+     - Wording
+     - The nominal step is C_on in proportion to 1/f(c) less t_H + t_u = 20 ns.
+     - bank_steps bench and tests/test_bank_steps.py

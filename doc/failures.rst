@@ -90,3 +90,48 @@ Trim runs cut short of settling
 Unit length beyond the model bins
    A single unit of L = 46 um is outside the models that the benches load, so each unit is a
    stack of three W = 2.45, L = 16 devices.
+
+Discharge twice as fast as designed
+   The clock bench's CI run of the first landed clock showed DIS high for 42.3 ns against
+   344.4 ns of ramp at code 3 (tt, TRIM 16), a ratio of 8.1 where N = 4 gives about 4. When
+   DIS rose, the twin's common node SC jumped from 0 to 0.8 V, the twin's units left triode
+   and gave back a third of their channel charge onto their gate bus NSB, which rose from
+   0.700 to 0.776 V. NSB is fed by 0.9 uA and was still 47 mV high when DIS fell, so the sink
+   ran about 90% strong. The kick is the channel charge over NSB's capacitance, which does not
+   depend on the overdrive, so the units shrank from W = 1.25, L = 4 to W = 0.42, L = 1.34 at
+   the same current density and NSB got a 4 pF MIM bypass. The kick is now 6.6 mV at tt. The
+   smaller units mismatch more, so the twin's diode became four units fed by 20 copy units.
+   doc/img/discharge_before_after.png shows one discharge before and after
+   (tools/plot_discharge.py, probe runs at tt of e906188's netlist and of this one).
+
+Discharge ratio read through the charge sharing
+   The clock bench first took the discharge slope between 0.85 and 0.45 V on the main run. The
+   units that join the ramp when DIS rises pull SAW from 1.0 V to about 0.8 V at once, so the
+   upper crossing fell on that step and the ratio read 3.6 to 4.5 with the code. Copy units
+   were added to 22 on that reading, which gave 4.44 to 4.48 once measured properly. The ratio
+   is now the discharge slope between 0.7 and 0.4 V of each held run over the ramp slope at
+   code 0, where the ramp and the discharge see the same capacitance, and the copy is back at
+   20 units.
+
+Sequencer library not found from an included file
+   Moving the co-simulated sequencer into benches/sequencer.inc left its library path as the
+   text $ROOT/build/..., because the path is filled in only in the deck itself. ngspice
+   reported the missing library and went on with the sequencer's outputs at zero, so every
+   period ran at code 7 and only the clock bench's code check showed it. The model line stays
+   in each deck, and the benches' runner now fails a run whose log reports a library that did
+   not load.
+
+Held references through bypass or a 5 ns step
+   Two ways to shorten the runs were tried on a held run at code 3 (tt) and dropped. With
+   ngspice's device bypass the periods drifted by 0.2% over five periods. With the time step
+   capped at 5 ns in place of 1 ns, the second period read 381.9 ns against 397.6 ns. The DAC's
+   unit groups became single instances with m and mult instead, which cut the run from 46 s
+   to 13 s with the same mismatch spread (dac bench at tt, 20 samples).
+
+Jitter deck after the control rewrite
+   The jitter deck loads each comparator with a copy of control. After control gained its run
+   register, the deck still probed the latch node under its old name, so comp_lo's trip search
+   swept with no bounds and ran for over 13 CPU-minutes a corner. At comp_hi's trip the load's
+   run register settled either way and its SAW hold pulled the real VLH down, so the trip
+   point read from the sweep missed the operating point by 60 mV at tt. The deck now probes
+   latch_q and gives each load's SAW hold its own grounded node.

@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 from dighop import gmid  # noqa: E402
+from dighop.design import N_DISCHARGE  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CAP_PARAMETERS = f"{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_cap_{{}}.spice"
@@ -15,7 +16,7 @@ FET_PARAMETERS = f"{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_f
 # Clock budget
 CURRENT = 10e-6
 SWING = 0.70
-RATIO = 4
+RATIO = N_DISCHARGE
 DELAYS = 20e-9
 VL = 0.30
 VH = 1.00

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of the control block: latch, enable gating, DIS and CLK drivers."""
+"""Sizes of the control block: latch, run register, power-up timer, SAW hold, DIS and CLK drivers."""
 import os
 import sys
 
@@ -8,11 +8,17 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from dighop import gmid  # noqa: E402
 
 VDD_MIN = 1.62
-DAC_MAX = 13e-6
 DIS_LOAD = 100e-15
 CLK_LOAD = 0.5e-12
 EDGE = 1e-9
 MIRROR_RATIO = 2
+
+# power-up timer
+PB_CURRENT = 1e-6
+TIMER_CURRENT_FRACTION = 0.05  # two W=0.42 L=2 in series against the W=4 L=2 diode
+TIMER_DELAY = 12e-6
+VDD_NOMINAL = 1.8
+HOLD_LOAD = 25e-15
 
 # headroom corner
 COLD = "ss_cold"
@@ -21,7 +27,7 @@ OVERDRIVE = 0.3
 
 
 def report(name, device, width, length, reason):
-    print(f"control  {name:10s} {device:10s} W={width:<5g} L={length:<5g} {reason}")
+    print(f"control  {name:10s} {device:10s} W={width!s:<5} L={length!s:<5} {reason}")
 
 
 def drive_width(load, edge, current_per_um):
@@ -37,7 +43,7 @@ def on_conductance(device, length, corner=COLD):
 
 
 def headroom_checks():
-    """Series pull-ups and the SAW clamp at ss, -20 C and 1.62 V."""
+    """Series pull-ups and the SAW hold at ss, -20 C and 1.62 V."""
     threshold = {}
     for device in ("nfet_01v8", "pfet_01v8"):
         table = gmid.table(device, 0.15, COLD)
@@ -46,8 +52,7 @@ def headroom_checks():
     # The bottom device of a series pull-up sees its source lowered by the drops of those
     # above it while the node switches. The switching current is the node's wire and gate
     # load swung by half the supply in one edge time.
-    for name, count, width, load in (("set NOR pull-up", 2, 2, 10e-15), ("hold NOR pull-up", 3, 3, 12e-15),
-                                     ("DIS pull-up", 2, 4, DIS_LOAD)):
+    for name, count, width, load in (("latch NOR pull-ups", 2, 2, 10e-15), ("HOLD NOR pull-up", 2, 2, HOLD_LOAD)):
         current = load * VDD_MIN / 2 / EDGE
         drop = current / (on_conductance("pfet_01v8", 0.15) * width)
         gmid.headroom(f"{name}, {count} pfet_01v8 W={width} in series",
@@ -55,9 +60,9 @@ def headroom_checks():
                        ("overdrive", OVERDRIVE)], VDD_MIN)
     gmid.headroom("pull-downs, nfet_01v8", [("Vth", threshold["nfet_01v8"]), ("overdrive", OVERDRIVE)], VDD_MIN)
 
-    # While disabled, SAW must sit well below VL with the largest DAC current in the clamp
-    clamp = DAC_MAX / on_conductance("nfet_01v8", 0.5)
-    gmid.headroom("SAW clamp XM19 W=1 L=0.5 below VL", [("SAW at the largest DAC current", clamp)], VL)
+    # The hold switch passes VLH with its gate at VDD
+    gmid.headroom("SAW hold XH5 at VL", [("VL", VL), ("Vth", threshold["nfet_01v8"]), ("overdrive", OVERDRIVE)],
+                  VDD_MIN)
 
 
 def main():
@@ -65,23 +70,27 @@ def main():
     table = gmid.table("nfet_01v8", 0.15)
     on_per_um = float(table["id_per_um"][table["vgs"] <= VDD_MIN].max())
 
-    report("XM1/2", "inverter", 0.5, 0.15, "EN inverse, minimum logic, PMOS twice for mobility")
-    report("XM3..6", "nor2", 0.5, 0.15, "set side, series PMOS W=2")
-    report("XM7..12", "nor3", 0.5, 0.15, "reset side with the enable, series PMOS W=3")
+    # power-up timer: a PB copy of a tenth of the diode's W/L charges a MIM to half of VDD
+    timer = TIMER_CURRENT_FRACTION * PB_CURRENT
+    capacitance = timer * TIMER_DELAY / (VDD_NOMINAL / 2)
+    report("XT1/XT2", "pfet_01v8_lvt", 0.42, 2, f"timer source, two in series, about {timer * 1e9:.0f} nA")
+    report("XCT", "cap_mim_m3_1", 18.6, 18.6,
+           f"timer, {capacitance * 1e12:.2f} pF for {TIMER_DELAY * 1e6:g} us; the start-up bench gives the delay")
+    report("XT3/XT4", "inverter", 0.42, 1, "timer threshold, long L against the crowbar on the slow ramp")
 
+    report("XM3..10", "nor2 pair", 0.5, 0.15, "SR latch, series PMOS W=2")
     dis = max(1.0, round(drive_width(DIS_LOAD, EDGE / 2, on_per_um)))
-    report("XM13/14", "nfet_01v8", dis, 0.15, f"DIS pull-down, {DIS_LOAD * 1e15:g} fF in about {EDGE / 2 * 1e9:g} ns")
-    report("XM15/16", "pfet_01v8", 4 * dis, 0.15, "two in series, twice for mobility")
+    report("XM13", "nfet_01v8", dis, 0.15, f"DIS pull-down, {DIS_LOAD * 1e15:g} fF in about {EDGE / 2 * 1e9:g} ns")
+    report("XM14", "pfet_01v8", MIRROR_RATIO * dis, 0.15, "DIS pull-up, twice for mobility")
+    report("XS1..6", "nand3", 1, 0.15, "run set: EN, READY and not DIS, series NMOS W=1")
+    report("Xrun", "dfbbp_1", "-", "-", "run register, kit cell, EN taken on the rising edge of DIS")
+    report("XH1..4", "nor2", 0.5, 0.15, f"HOLD, series PMOS W=2 into {HOLD_LOAD * 1e15:g} fF of steering gates")
+    report("XH5", "nfet_01v8", 1, 0.15, "SAW hold to VLH, no DC current while the DAC is diverted")
+    report("XG1..4", "nand2", 1, 0.15, "CLK gate, not DIS and run")
 
     clk = max(1.0, round(drive_width(CLK_LOAD, 1.2 * EDGE, on_per_um)))
     report("XM17", "nfet_01v8", clk, 0.15, f"CLK pull-down, {CLK_LOAD * 1e12:g} pF edges near {1.2 * EDGE * 1e9:g} ns")
     report("XM18", "pfet_01v8", MIRROR_RATIO * clk, 0.15, "CLK pull-up, twice for mobility")
-
-    # The clamp holds SAW at VSS against the largest DAC current with a few mV
-    long = gmid.table("nfet_01v8", 0.5)
-    clamp_per_um = float(long["id_per_um"][long["vgs"] <= VDD_MIN].max())
-    report("XM19", "nfet_01v8", 1, 0.5,
-           f"SAW clamp, {clamp_per_um * 1e6:.0f} uA/um saturated against {DAC_MAX * 1e6:g} uA, long L for leakage")
 
     headroom_checks()
 

@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from dighop import gmid  # noqa: E402
+from dighop.design import N_DISCHARGE  # noqa: E402
 
 # Charge current for 2.5 MHz. With the previous DAC the clock bench at tt ran code 3 in
 # 309.4 ns at I(16) = 11.86 uA (dac bench), and the period is C dV (1 + 1/N) / I + 20 ns.
@@ -17,7 +18,6 @@ AIM = 0.965  # typical sits between codes 14 and 15, the centre of what the corn
 
 LSB = 0.019
 BASE_UNITS = 1 / LSB - 16
-N_DISCHARGE = 4
 
 # Unit devices
 A_VT = 5.86e-3  # V um, pfet_01v8
@@ -36,14 +36,21 @@ CASCODE_DROP = 0.15
 VH = 1.0
 VL = 0.3
 
-# The trim bench at tt, with 55 diode units, ran code 16 in 382.4 ns (2.6153 MHz), about 1%
-# faster than the estimate above, so the diode grows until 0.965 I(16) gives 400 ns.
-MEASURED_DIODE_UNITS = 55
-MEASURED_NS = 382.4
+# The trim bench at tt, with 55.65 diode units and the twin holding N = 4, ran code 16 in
+# 398.4 ns (2.5102 MHz), so the diode shrinks until 0.965 I(16) gives 400 ns.
+MEASURED_DIODE_UNITS = 55.65
+MEASURED_NS = 398.37
 
 # Gate capacitance of one unit's three devices at tt (operating point), above the table's
 # because the top devices of a stack sit in triode
 UNIT_CGG_SIMULATED = 0.737e-12
+
+# NMOS twin
+TWIN_UNIT = (0.42, 1.34)
+TWIN_DIODE_UNITS = 4
+NSB_BYPASS = 4e-12
+OXIDE_CAPACITANCE = 8.5e-15  # F/um^2, nfet_01v8
+KICK_SIMULATED = 6.6e-3  # NSB at tt through a discharge, with the drain-gate coupling
 
 # Boost detector: one short device with the W/L of five units
 DETECTOR = (1.0, 3.9)
@@ -110,22 +117,23 @@ def main():
           f"{estimate:.2f} units")
     needed = (MEASURED_NS - DELAY_NS) / (TARGET_NS - DELAY_NS) / AIM
     diode_units = MEASURED_DIODE_UNITS / needed
-    whole = math.floor(diode_units)
+    # A fraction of a unit would sit in another bin of the kit, so the diode takes whole units
+    whole = round(diode_units)
     print(f"# trim bench at tt: I(16) must move by {100 * (needed - 1):+.2f}%, so the diode holds "
-          f"{diode_units:.2f} units")
-    report("XUD_*", "pfet_01v8", round(width, 2), length, f"{whole} diode units, same stack as a unit")
-    report("XUD_F*", "pfet_01v8", round((diode_units - whole) * width, 2), length,
-           f"{diode_units - whole:.2f} of a unit")
+          f"{diode_units:.2f} units, {whole} whole")
+    report("XUD_*", "pfet_01v8", round(width, 2), length, f"{whole} diode units, m = mult = {whole}")
     report("XFD_*", "nfet_01v8", 2, 2, f"diode feed, {FEED_NB_UNITS} copies of the NB diode")
-    copy_units = N_DISCHARGE + 1
+    # The twin's diode is four twin units against their mismatch, fed by four times the copy
+    # current, so every twin unit carries (N + 1) I_unit
+    copy_units = TWIN_DIODE_UNITS * (N_DISCHARGE + 1)
     report("XUK_*", "pfet_01v8", round(width, 2), length,
-           f"{copy_units} units into the twin's diode, simulated sink ratio 4.97 at tt")
+           f"{copy_units} copy units into {TWIN_DIODE_UNITS} twin diode units, m = mult = {copy_units}")
 
     # gate-bus capacitance and settling
-    on_bus = diode_units + BASE_UNITS + 31 + copy_units
+    on_bus = whole + BASE_UNITS + 31 + copy_units
     table_bus = on_bus * unit_area * typical["cgg_per_um"] / 4
     bus = on_bus * UNIT_CGG_SIMULATED
-    gm = typical["gm_id"] * diode_units * i_unit
+    gm = typical["gm_id"] * whole * i_unit
     print(f"# gate bus: {on_bus:.1f} units, {table_bus * 1e12:.0f} pF from the table, {bus * 1e12:.0f} pF simulated; "
           f"diode gm {gm * 1e6:.0f} uS, tau {bus / gm * 1e6:.2f} us")
 
@@ -137,7 +145,7 @@ def main():
     for name, units in (("XCB", BASE_UNITS), ("XC4", 16), ("XC3", 8), ("XC2", 4), ("XC1", 2), ("XC0", 1),
                         ("XCK", copy_units)):
         report(name, "pfet_01v8_lvt", round(units * per_unit, 2), 1, f"cascode of {units:.4g} units")
-    report("XCD", "pfet_01v8_lvt", round(diode_units * per_unit, 1), 1,
+    report("XCD", "pfet_01v8_lvt", round(whole * per_unit, 2), 1,
            "cascode of the diode, so units and diode see one V_DS")
     report("XMVC", "pfet_01v8_lvt", round(I_CASCODE_BIAS / CASCODE_DENSITY, 2), 1,
            "cascode-bias diode at the cascodes' density")
@@ -146,17 +154,34 @@ def main():
           "the units, independent of the res corner because I_b comes from VREF/R_vi")
 
     # NMOS twin
-    sink_unit = copy_units * i_unit
-    twin_width, twin_length = 1.25, 4
+    # When DIS rises the twin's units leave triode, and a third of their channel charge goes
+    # back onto NSB. The kick is that charge over NSB's capacitance, independent of the
+    # overdrive, so the units take the smallest gate that keeps gm/ID near 12, and a MIM
+    # bypass holds NSB.
+    sink_unit = (N_DISCHARGE + 1) * i_unit
+    twin_width, twin_length = TWIN_UNIT
     twin = gmid.at_density("nfet_01v8", twin_length, sink_unit / twin_width)
     report("XS*", "nfet_01v8", twin_width, twin_length,
            f"twin unit, {sink_unit * 1e9:.0f} nA, gm/ID {twin['gm_id']:.1f}, V_GS {twin['vgs']:.2f} V")
-    report("XSB_F", "nfet_01v8", round(fraction * twin_width, 2), twin_length, f"{fraction:.2f} of a twin unit")
-    report("XND", "nfet_01v8", twin_width, twin_length, "twin diode, one twin unit")
+    report("XSB_F", "nfet_01v8", twin_width, round(twin_length / fraction, 2),
+           f"{fraction:.2f} of a twin unit, by its length")
+    report("XND", "nfet_01v8", twin_width, twin_length, f"twin diode, m = mult = {TWIN_DIODE_UNITS}")
+    gate = twin_width * twin_length * OXIDE_CAPACITANCE
+    on_units = BASE_UNITS + 16
+    kick = on_units * gate * (2 / twin["gm_id"]) / 3 / (NSB_BYPASS + (BASE_UNITS + 31 + 4) * gate)
+    report("XCN", "cap_mim_m3_1", 44.7, 44.7,
+           f"NSB bypass {NSB_BYPASS * 1e12:g} pF: channel charge kicks about {kick * 1e3:.1f} mV, "
+           f"{KICK_SIMULATED * 1e3:g} mV simulated ({100 * twin['gm_id'] * KICK_SIMULATED:.0f}% of the sink)")
     for name, units in (("XWB", BASE_UNITS), ("XW4", 16), ("XW3", 8), ("XW2", 4), ("XW1", 2), ("XW0", 1)):
         report(name, "nfet_01v8", max(0.42, round(0.125 * units, 2)), 0.15,
                f"twin code switch, W in proportion to {units:.4g} units")
     report("XWD", "nfet_01v8", 8, 0.15, "DIS switch, up to ~60 uA with a few tens of mV")
+
+    # charge steering while stopped
+    report("XTN/XTP", "n/pfet_01v8_lvt", "2/12", "0.15/0.35",
+           "transmission gate onto SAW, about 25 mV at 13 uA and ss_cold")
+    report("XTD", "nfet_01v8_lvt", 2, 0.15, "dump switch")
+    report("XMD", "nfet_01v8_lvt", 40, 0.5, "dump diode in weak inversion, DO about 0.47 V at tt while stopped")
 
     # slew boost
     detector_units = DETECTOR[0] / DETECTOR[1] / (width / (stack * length))
@@ -190,7 +215,7 @@ def main():
                                    ("feed V_DS", 2 / cold_feed["gm_id"]), ("EN switch", 0.01)])
     gmid.headroom("twin at VL", [("twin V_DS", 2 / cold_twin["gm_id"]), ("switches", 0.05)], supply=VL)
 
-    supply = i_16 + diode_units * i_unit + I_CASCODE_BIAS + copy_units * i_unit + DETECTOR_SIMULATED
+    supply = i_16 + whole * i_unit + I_CASCODE_BIAS + copy_units * i_unit + DETECTOR_SIMULATED
     print(f"# supply at code 16: {supply * 1e6:.1f} uA")
 
 

@@ -50,26 +50,133 @@ def test_periods_and_codes_of_a_known_run():
     assert np.allclose(lengths, np.diff(starts), rtol=5e-3)
     seen = clock.codes_at(data, begin + 5e-9, 1.8)
     assert seen == codes
-    assert clock.judge(lengths, seen, codes)["bad"] == 0
 
 
-def test_judge_counts_wrong_codes_lengths_and_missing():
-    lengths = [400e-9, 400e-9, 400e-9, 333e-9, 333e-9, 333e-9]
-    codes = [3, 3, 3, 7, 7, 7]
-    assert clock.judge(lengths, codes, codes)["bad"] == 0
-    assert clock.judge(lengths, codes, [3, 3, 3, 7, 7, 6])["bad"] == 1
-    assert clock.judge(lengths, codes, codes + [3, 3])["bad"] == 2
-    long_last = lengths[:-1] + [350e-9]
-    assert clock.judge(long_last, codes, codes)["wrong_length"] == [5]
-    long_first = [350e-9] + lengths[1:]
-    assert clock.judge(long_first, [7] + codes[1:], [7] + codes[1:])["wrong_length"] == [0]
+REFERENCES = {code: 1e-6 / clock.frequency_mhz(code) for code in range(8)}
+# each code once or more, code 4 once
+SEQUENCE = [3, 5, 0, 7, 1, 6, 2, 4, 5, 0, 7, 1, 6, 2]
 
 
-def test_judge_rejects_mismatched_input():
+def sequence(fixed):
+    """Stand-in for the LFSR: the codes after the reset period, FIXED giving code 3."""
+    return [3 if level else code for level, code in zip(fixed, SEQUENCE[1:] + [3] * len(fixed))]
+
+
+def events_of(lengths, stops=None):
+    """Edges of a run with the given period lengths; stops maps a period to its EN gap."""
+    stops = stops or {}
+    edges = {name: [] for name in ("clk_rise", "clk_fall", "dis_rise", "dis_fall", "en_rise")}
+    en_high = []
+    now = 1e-6
+    for index, length in enumerate(lengths):
+        edges["clk_rise"].append(now)
+        edges["dis_rise"].append(now + 0.8 * length)
+        edges["clk_fall"].append(now + 0.8 * length + 0.3e-9)
+        edges["dis_fall"].append(now + length - 0.5e-9)
+        en_high.append(index not in stops)
+        now += length
+        if index in stops:
+            now += stops[index]
+            edges["en_rise"].append(now - 2e-9)
+    edges["clk_rise"].append(now)
+    edges["dis_rise"].append(now + 300e-9)
+    edges["clk_fall"].append(now + 300.3e-9)
+    en_high.append(True)
+    return {name: np.array(times) for name, times in edges.items()}, en_high
+
+
+def judged(lengths, codes, stops=None):
+    events, en_high = events_of(lengths, stops)
+    measured = list(codes) + [codes[-1]]
+    return clock.judge(events, en_high, [False] * len(en_high), measured, REFERENCES,
+                       end=events["clk_rise"][-1] + 1e-9, sequence=sequence)
+
+
+def test_judge_passes_a_clean_run():
+    lengths = [REFERENCES[code] for code in SEQUENCE]
+    result = judged(lengths, SEQUENCE)
+    assert result["bad"] == 0, result["problems"]
+    assert len(result["periods"]) == len(SEQUENCE)
+
+
+def test_judge_catches_a_period_cut_10_percent_short():
+    lengths = [REFERENCES[code] for code in SEQUENCE]
+    lengths[SEQUENCE.index(4)] *= 0.9
+    assert judged(lengths, SEQUENCE)["bad"] == 1
+
+
+def test_judge_catches_a_doubled_period():
+    lengths = [REFERENCES[code] for code in SEQUENCE]
+    lengths[SEQUENCE.index(4)] *= 2
+    assert judged(lengths, SEQUENCE)["bad"] == 1
+
+
+def test_judge_catches_every_period_of_one_code_5_percent_short():
+    # code 4 comes once, so a judge against the run's own mean of that code would pass it
+    lengths = [REFERENCES[code] * (0.95 if code == 4 else 1.0) for code in SEQUENCE]
+    assert judged(lengths, SEQUENCE)["bad"] == 1
+
+
+def test_judge_catches_a_wrong_code_and_a_slightly_long_one():
+    lengths = [REFERENCES[code] for code in SEQUENCE]
+    codes = list(SEQUENCE)
+    codes[3] = 6
+    assert judged(lengths, codes)["bad"] == 1
+    lengths[5] *= 1.025
+    assert judged(lengths, SEQUENCE)["bad"] == 1
+
+
+def test_judge_follows_a_stop_and_a_restart_from_the_reset_code():
+    # a stop after period 5; the restart runs code 3 and the sequence again
+    codes = SEQUENCE[:6] + SEQUENCE[:5]
+    lengths = [REFERENCES[code] for code in codes]
+    result = judged(lengths, codes, stops={5: 1e-6})
+    assert result["bad"] == 0, result["problems"]
+    assert len(result["periods"]) == len(codes) - 1
+
+
+def test_judge_catches_a_restart_that_comes_late_or_a_wrong_code_after_it():
+    codes = SEQUENCE[:6] + SEQUENCE[:5]
+    lengths = [REFERENCES[code] for code in codes]
+    events, en_high = events_of(lengths, stops={5: 1e-6})
+    events["en_rise"] = events["en_rise"] - 100e-9
+    result = clock.judge(events, en_high, [False] * len(en_high), codes + [codes[-1]], REFERENCES,
+                         end=events["clk_rise"][-1] + 1e-9, sequence=sequence)
+    assert result["bad"] == 1
+    carried_on = SEQUENCE[:6] + SEQUENCE[6:11]
+    assert judged([REFERENCES[code] for code in carried_on], carried_on, stops={5: 1e-6})["bad"] > 0
+
+
+def test_judge_catches_a_runt_and_an_unpaired_edge():
+    lengths = [REFERENCES[code] for code in SEQUENCE]
+    events, en_high = events_of(lengths)
+    runt = dict(events)
+    runt["clk_rise"] = np.sort(np.append(events["clk_rise"], events["clk_fall"][2] + 3e-9))
+    runt["clk_fall"] = np.sort(np.append(events["clk_fall"], events["clk_fall"][2] + 6e-9))
+    measured = list(SEQUENCE[:3]) + [SEQUENCE[2]] + list(SEQUENCE[3:]) + [3]
+    result = clock.judge(runt, en_high, [False] * len(en_high), measured, REFERENCES,
+                         end=events["clk_rise"][-1] + 1e-9, sequence=sequence)
+    assert result["bad"] >= 2
+    lone = dict(events)
+    lone["clk_fall"] = np.delete(events["clk_fall"], 4)
+    result = clock.judge(lone, en_high, [False] * len(en_high), list(SEQUENCE) + [3], REFERENCES,
+                         end=events["clk_rise"][-1] + 1e-9, sequence=sequence)
+    assert result["bad"] >= 1
+
+
+def test_judge_rejects_missing_input():
+    lengths = [REFERENCES[code] for code in SEQUENCE]
+    events, en_high = events_of(lengths)
     with pytest.raises(ValueError):
-        clock.judge([1.0, 2.0], [3], [3, 3])
+        clock.judge(events, en_high[:-1], [False] * len(en_high), list(SEQUENCE) + [3], REFERENCES, 1.0)
     with pytest.raises(ValueError):
-        clock.judge([], [], [])
+        clock.judge(events, en_high, [False] * len(en_high), list(SEQUENCE), REFERENCES, 1.0)
+    partial = {code: REFERENCES[code] for code in range(7)}
+    with pytest.raises(ValueError):
+        clock.judge(events, en_high, [False] * len(en_high), list(SEQUENCE) + [3], partial, 1.0)
+    empty = {name: np.array([]) for name in events}
+    with pytest.raises(ValueError):
+        clock.judge(empty, [], [], [], REFERENCES, 1.0)
 
 
 def test_missing_unit_line_fails():
@@ -110,7 +217,7 @@ def test_follow_sees_a_late_code():
     late = [None] + codes[:-1]
     run = clock.follow(data, 1.8, lambda fixed: late[1:] + [None] * (len(fixed) - 5))
     assert run["held"] == [True] * 5
-    assert clock.judge(run["lengths"], run["measured"], run["expected"])["bad"] == 5
+    assert run["measured"] != run["expected"]
 
 
 def test_follow_without_dis_fails():

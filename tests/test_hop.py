@@ -3,6 +3,7 @@ import pytest
 
 from dighop import lfsr
 from dighop.benches import decks, hop
+from dighop.benches import held as held_module
 from test_clock import synthetic_run, with_dis_and_fixed
 
 
@@ -21,9 +22,8 @@ def hopping(count=140, squeeze=False):
 
 
 def held(period=1 / 3.0e6):
-    time = np.arange(0, 9e-6, 1e-9)
-    clk = np.where((time % period) < 0.7 * period, 1.8, 0.0)
-    return {"time": time, "v(clk)": clk}
+    """The held code-7 reference, as held.reference gives it."""
+    return period
 
 
 def test_nominal_hops_against_code_7():
@@ -54,12 +54,12 @@ def test_too_few_hops_fail():
         hop.judge(data, held(), 1.8)
 
 
-def test_a_dead_reference_fails():
-    data, _ = hopping()
-    dead = held()
-    dead["v(clk)"][:] = 0
-    with pytest.raises(ValueError):
-        hop.judge(data, dead, 1.8)
+def test_an_unsettled_or_short_reference_fails():
+    with pytest.raises(ValueError, match="not settled"):
+        held_module.reference([340e-9, 336e-9, 334e-9, 333e-9])
+    with pytest.raises(ValueError, match="needed"):
+        held_module.reference([334e-9, 333e-9, 333e-9])
+    assert held_module.reference([350e-9, 333.2e-9, 333.3e-9, 333.4e-9]) == pytest.approx(333.3e-9)
 
 
 def test_compose_needs_cells(tmp_path):
@@ -79,3 +79,12 @@ def test_run_all_runs_decks_and_fails_on_a_broken_one(tmp_path):
     assert "v(a) = 1" in (tmp_path / "good" / "run.log").read_text()
     with pytest.raises(RuntimeError, match="broken"):
         decks.run_all({str(tmp_path / "good"): good, str(tmp_path / "broken"): broken})
+
+
+def test_run_all_fails_on_a_library_that_did_not_load(tmp_path):
+    # ngspice reports the missing library and goes on with the instance's outputs at zero
+    deck = ("* missing library\nV1 a 0 1\nR1 a 0 1k\nAseq [a] [b] missing\n"
+            ".model missing d_cosim simulation=\"/nonexistent/library.so\"\n"
+            ".control\nop\n.endc\n.end\n")
+    with pytest.raises(RuntimeError, match="shared library|failed to load"):
+        decks.run_all({str(tmp_path / "lost"): deck})

@@ -232,7 +232,7 @@ def test_trip_point_must_sit_at_the_latch_threshold(tmp_path):
     with pytest.raises(ValueError):
         bench.trip(path, "v(set)", "v(xload_high.set_n)", 1.8)
     with pytest.raises(ValueError):
-        bench.trip(path, "v(rst)", "v(xload_low.hold)", 1.8)
+        bench.trip(path, "v(rst)", "v(xload_low.latch_q)", 1.8)
 
 
 def test_charge_current_is_the_harmonic_mean_over_the_ramp(tmp_path):
@@ -267,7 +267,7 @@ def run_folder(folder, high, low, noisy=("xrm.rbody", "xrt2.r0")):
     """A noise run with known answers: (output density, gain) of each comparator."""
     write_rows(folder / "bias.txt", ["vdd", "v(vh)", "v(vl)", "v(nb)", "v(pb)"], [1.8, 1.0, 0.3, 0.64, 1.22])
     write_rows(folder / "trip_high.txt", ["vdd", "v(saw)", "v(set)", "v(xload_high.set_n)"], [1.8, 1.0, 0.9, 0.9])
-    write_rows(folder / "trip_low.txt", ["vdd", "v(saw)", "v(rst)", "v(xload_low.hold)"], [1.8, 0.35, 0.9, 0.9])
+    write_rows(folder / "trip_low.txt", ["vdd", "v(saw)", "v(rst)", "v(xload_low.latch_q)"], [1.8, 0.35, 0.9, 0.9])
     write_spectrum(folder / "noise_high.txt", *high)
     write_spectrum(folder / "noise_low.txt", *low)
     for name in ("generators_high.txt", "generators_low.txt"):

@@ -83,33 +83,3 @@ def test_settle_time_without_hops_or_settling():
     assert measure.settle_time(starts, drifting, [3, 7] * 5) is None
     with pytest.raises(ValueError):
         measure.settle_time(starts[:2], lengths[:2], [3, 3])
-
-
-def test_held_periods_takes_the_last_clean_periods_of_each_code():
-    lengths, first, last = [], [], []
-    for code in range(8):
-        nominal = 1 / (2.125 + 0.125 * code)
-        # a step period, then a settling one and four settled ones
-        lengths += [9.0, nominal * 1.1] + [nominal] * 4
-        first += [code - 1 if code else 0, code] + [code] * 4
-        last += [code] * 6
-    means = measure.held_periods(lengths, first, last, 4)
-    assert means == pytest.approx([1 / (2.125 + 0.125 * code) for code in range(8)])
-
-
-def test_held_periods_drops_a_period_with_a_step_inside():
-    lengths, first, last = [], [], []
-    for code in range(8):
-        lengths += [1.0] * 4 + [5.0]
-        first += [code] * 5
-        last += [code] * 4 + [code + 1]
-    assert measure.held_periods(lengths, first, last, 4) == pytest.approx([1.0] * 8)
-
-
-def test_held_periods_fails_when_a_code_is_short_or_missing():
-    lengths = [1.0] * 4 * 7
-    codes = [code for code in range(7) for _ in range(4)]
-    with pytest.raises(ValueError, match="code 7"):
-        measure.held_periods(lengths, codes, codes, 4)
-    with pytest.raises(ValueError):
-        measure.held_periods([1.0, 2.0], [0], [0, 0], 1)

@@ -13,6 +13,7 @@ def test_deck_sets_temperature_and_code():
     text = bench.deck(HEADER, "/x/cells.spice", 21, 27, os.path.abspath(ROOT))
     assert ".temp 27\n" in text and ".temp 85" not in text
     assert ".param trim_code=21\n" in text
+    assert ".param code=3\n" in text
     assert "$ROOT" not in text
     assert text.index(".include /x/cells.spice") < text.index("dighop_core.spice")
 
@@ -24,30 +25,32 @@ def test_deck_without_one_temp_line_fails():
         bench.deck(HEADER + ".temp 27\n", "/x", 16, 27, os.path.abspath(ROOT))
 
 
-def trim_pins(code, vdd=1.8):
-    return {f"v(trim{k})": np.full(3, vdd * ((code >> k) & 1)) for k in range(5)}
-
-
-def test_check_code_reads_the_pins_in_order():
-    bench.check_code(trim_pins(21), 21, 1.8)
-    bench.check_code(trim_pins(16), 16, 1.8)
-    with pytest.raises(ValueError):
-        bench.check_code(trim_pins(21), 20, 1.8)
-    with pytest.raises(ValueError):
-        bench.check_code(trim_pins(1), 16, 1.8)
-
-
-def clock_wave(period, stop, vdd=1.8, step=1e-9):
+def held_run(path, period, stop, code=16, vdd=1.8, step=1e-9, trim_code=16):
+    """A held.txt with CLK of a given period and the unit and trim lines of code 3."""
     time = np.arange(0, stop, step)
-    value = np.where(np.mod(time, period) < 0.8 * period, vdd, 0.0)
-    return {"time": time, "v(clk)": value}
+    columns = {"time": time, "v(clk)": np.where(np.mod(time, period) < 0.8 * period, vdd, 0.0)}
+    for k in range(7):
+        columns[f"v(t{k})"] = np.full_like(time, vdd if k < 4 else 0.0)
+    for k in range(5):
+        columns[f"v(trim{k})"] = np.full_like(time, vdd * ((trim_code >> k) & 1))
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.array(list(columns.values())).T:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
 
 
-def test_fixed_frequency_of_a_known_clock():
-    assert bench.fixed_mhz(clock_wave(400e-9, 8.5e-6), 1.8) == pytest.approx(2.5, rel=1e-3)
-    assert bench.fixed_mhz(clock_wave(500e-9, 8.5e-6), 1.8) == pytest.approx(2.0, rel=1e-3)
+def test_fixed_frequency_of_a_known_clock(tmp_path):
+    path = held_run(tmp_path / "a.txt", 400e-9, 2.5e-6)
+    assert bench.fixed_mhz(path, 1.8, 16) == pytest.approx(2.5, rel=1e-3)
+    path = held_run(tmp_path / "b.txt", 500e-9, 3.1e-6)
+    assert bench.fixed_mhz(path, 1.8, 16) == pytest.approx(2.0, rel=1e-3)
 
 
-def test_too_few_settled_periods_fail():
-    with pytest.raises(ValueError):
-        bench.fixed_mhz(clock_wave(400e-9, 5e-6), 1.8)
+def test_a_wrong_trim_code_or_too_few_periods_fail(tmp_path):
+    path = held_run(tmp_path / "a.txt", 400e-9, 2.5e-6, trim_code=21)
+    with pytest.raises(ValueError, match="trim code"):
+        bench.fixed_mhz(path, 1.8, 16)
+    path = held_run(tmp_path / "b.txt", 400e-9, 1.5e-6)
+    with pytest.raises(ValueError, match="needed"):
+        bench.fixed_mhz(path, 1.8, 16)

@@ -3,7 +3,7 @@
 
 The rule is the one in doc/wire_loads.rst: every signal net of a leaf gets
 1 fF plus 0.5 fF for each device pin on it (MOS drain, gate and source, both ends of a
-resistor or capacitor; bodies and bulks left out). Supplies carry none.
+resistor or capacitor; bodies and bulks left out; every signal pin of a kit logic cell). Supplies carry none.
 """
 import argparse
 import re
@@ -17,6 +17,7 @@ PREFIX = "Cw_"
 
 # Pins that count, by kit device name fragment
 PIN_COUNTS = [("fet", 3), ("res_", 2), ("cap_", 2)]
+CELL_PREFIX = "sky130_fd_sc_hd__"
 
 
 def subcircuits(text):
@@ -58,6 +59,9 @@ def pins(words):
         for fragment, count in PIN_COUNTS:
             if fragment in model:
                 return nodes[:count]
+        # a kit logic cell counts each of its signal pins, as a gate would
+        if model.startswith(CELL_PREFIX):
+            return nodes[:-1]
         raise ValueError(f"{name}: a leaf holds kit devices only, not {model}")
     if name[0] in "rRcC":
         return words[1:3]

@@ -2,21 +2,20 @@
 import os
 import sys
 
-from dighop import clock, measure, waveform
-
-PERIODS = 4
-EDGE_GUARD_S = 2e-9
+from dighop import measure, waveform
+from dighop.benches import held
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    data = waveform.load(os.path.join(waveform.run_dir(), "codes.txt"))
-    starts, lengths = clock.clock_periods(data, vdd)
-    first = clock.codes_at(data, starts + EDGE_GUARD_S, vdd)
-    last = clock.codes_at(data, starts + lengths - EDGE_GUARD_S, vdd)
+    environment = os.environ
+    vdd = float(environment["SIGNOFF_VDD"])
     try:
-        periods = measure.held_periods(lengths, first, last, PERIODS)
-    except ValueError as error:
+        folders = held.run_codes(environment, range(8))
+        periods = []
+        for code, folder in sorted(folders.items()):
+            _, lengths = held.periods(os.path.join(folder, "held.txt"), vdd, code)
+            periods.append(held.reference(lengths))
+    except (RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
         sys.exit(f"codes: {error}")
     for code, period in enumerate(periods):
         waveform.emit(f"period_ns_code{code}", period * 1e9)

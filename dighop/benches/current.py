@@ -4,7 +4,8 @@ import sys
 
 from dighop import clock, measure, waveform
 
-SETTLE_S = 3e-6
+# The run starts from a settled operating point, so only the first periods after EN are left out
+SETTLE_S = 1e-6
 
 
 def main():

@@ -23,6 +23,10 @@ def start(folder, deck):
                             stderr=subprocess.STDOUT), log
 
 
+# ngspice goes on after these, with the part that failed left out
+SILENT_FAILURES = ("Cannot open shared library", "failed to load")
+
+
 def run_all(jobs):
     """Run decks side by side, {folder: deck}, and fail when any ngspice run fails."""
     started = {folder: start(folder, deck) for folder, deck in jobs.items()}
@@ -31,6 +35,11 @@ def run_all(jobs):
         if process.wait() != 0:
             failed.append(f"{folder} (exit {process.returncode})")
         log.close()
+        with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+            text = handle.read()
+        found = [message for message in SILENT_FAILURES if message in text]
+        if found:
+            failed.append(f"{folder} ({found[0]})")
     if failed:
         raise RuntimeError("ngspice failed in " + ", ".join(failed))
 

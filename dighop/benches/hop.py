@@ -1,20 +1,19 @@
 """hop bench: shortest of 128 hop periods against the code-7 period, and the codes visited.
 
 The hopping clock and a copy held at code 7 run as two decks side by side, because two
-free-running oscillators in one matrix take several times the time steps of one.
+free-running oscillators in one matrix take several times the time steps of one. The hops
+are counted after the first period, which runs on the reset code.
 """
 import os
 import sys
 
 from dighop import clock, lfsr, measure, waveform
-from dighop.benches import decks
+from dighop.benches import decks, held
 
 HOPS = 128
-HELD_FROM_S = 4e-6
-HELD_PERIODS = 4
 
 
-def judge(hop, held, vdd):
+def judge(hop, reference, vdd):
     """Figures of a hopping run and of the run held at code 7."""
     run = clock.follow(hop, vdd, lambda fixed: lfsr.codes(len(fixed), fixed=fixed))
     if len(run["lengths"]) < HOPS:
@@ -23,12 +22,8 @@ def judge(hop, held, vdd):
     codes = run["measured"][:HOPS]
     wrong = sum(1 for seen, want in zip(codes, run["expected"][:HOPS]) if seen != want)
 
-    held_starts, held_lengths = clock.clock_periods(held, vdd)
-    reference = held_lengths[held_starts > HELD_FROM_S][-HELD_PERIODS:]
-    if reference.size < HELD_PERIODS:
-        raise ValueError("the copy at code 7 gave too few periods")
     return {
-        "code7_period_ns": reference.mean() * 1e9,
+        "code7_period_ns": reference * 1e9,
         "shortest_hop_ns": lengths.min() * 1e9,
         "wrong_codes": wrong,
         "min_period_ratio": measure.hop_ratio(lengths, reference),
@@ -43,13 +38,13 @@ def main():
     with open(environment["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     netlist = environment["SIGNOFF_NETLIST"]
-    hopping, held = os.path.join(folder, "hopping"), os.path.join(folder, "held")
+    hopping, code7 = os.path.join(folder, "hopping"), os.path.join(folder, "held_code7")
+    vdd = float(environment["SIGNOFF_VDD"])
     try:
         decks.run_all({hopping: decks.compose(header, netlist, "benches/hop.sp", root),
-                       held: decks.compose(header, netlist, "benches/hop_held.sp", root)})
-        vdd = float(environment["SIGNOFF_VDD"])
-        figures = judge(waveform.load(os.path.join(hopping, "hop.txt")),
-                        waveform.load(os.path.join(held, "held.txt")), vdd)
+                       code7: held.deck(header, netlist, root, 7)})
+        _, lengths = held.periods(os.path.join(code7, "held.txt"), vdd, 7)
+        figures = judge(waveform.load(os.path.join(hopping, "hop.txt")), held.reference(lengths), vdd)
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         sys.exit(f"hop: {error}")
     for name in ("code7_period_ns", "shortest_hop_ns", "wrong_codes"):

@@ -5,14 +5,14 @@ import sys
 import numpy as np
 
 from dighop import noise, trim, waveform
+from dighop.design import N_DISCHARGE
 from dighop.benches import trim as trim_bench
 from dighop.benches import decks
 
 TEMPLATE = "benches/jitter.sp"
 TRIM_TEMP = 27.0
 
-# Net discharge current over the charge current
-DISCHARGE_RATIO = 4
+DISCHARGE_RATIO = N_DISCHARGE
 
 # The comparator's output must sit this close to the latch's threshold (share of VDD)
 TRIP_TOLERANCE = 0.1
@@ -133,7 +133,7 @@ def figures(folder, vdd, deck_text, netlist_text):
         return os.path.join(folder, name)
 
     high_trip = trip(at("trip_high.txt"), "v(set)", "v(xload_high.set_n)", vdd)
-    low_trip = trip(at("trip_low.txt"), "v(rst)", "v(xload_low.hold)", vdd)
+    low_trip = trip(at("trip_low.txt"), "v(rst)", "v(xload_low.latch_q)", vdd)
     v_high, high_gain, _ = noise.comparator_rms(at("noise_high.txt"))
     v_low, low_gain, _ = noise.comparator_rms(at("noise_low.txt"))
 

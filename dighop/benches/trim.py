@@ -2,47 +2,40 @@
 import os
 import sys
 
-import numpy as np
+from dighop import trim
+from dighop.benches import decks, held
 
-from dighop import clock, trim, waveform
-from dighop.benches import decks
-
-TEMPLATE = "benches/trim.sp"
 TRIM_TEMP = 27.0
-SETTLE_S = 3e-6
-PERIODS = 8
+FIXED_CODE = 3
+# whole periods in a run, of which the last four must agree within held.SETTLED
+PERIODS = 5
 
 
 def deck(header, netlist, code, temp, root):
-    return decks.at_code(header, netlist, TEMPLATE, code, temp, root)
+    return held.deck(header, netlist, root, FIXED_CODE, trim_code=code, temp=temp, periods=PERIODS)
 
 
-def check_code(data, code, vdd):
-    """The TRIM pins of the run must carry the code."""
-    bits = [data[f"v(trim{k})"][-1] > vdd / 2 for k in range(5)]
-    seen = sum(1 << k for k, bit in enumerate(bits) if bit)
-    if seen != code:
-        raise ValueError(f"the run carried trim code {seen}, not {code}")
+def fixed_mhz(path, vdd, code):
+    """Fixed-mode frequency of a settled run at a trim code."""
+    _, lengths = held.periods(path, vdd, FIXED_CODE, trim_code=code)
+    return 1e-6 / held.reference(lengths, count=PERIODS - 1)
 
 
-def fixed_mhz(data, vdd):
-    """Mean fixed-mode frequency over the last settled periods."""
-    starts, lengths = clock.clock_periods(data, vdd)
-    settled = lengths[starts > SETTLE_S]
-    if settled.size < PERIODS:
-        raise ValueError(f"{settled.size} settled periods, {PERIODS} needed")
-    return 1e-6 / float(np.mean(settled[-PERIODS:]))
+def measure_all(runs, environment):
+    """Run {name: (trim code, temperature)} side by side; {name: MHz}."""
+    with open(environment["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    root = os.getcwd()
+    folders = {name: os.path.join(environment["SIGNOFF_DIR"], name) for name in runs}
+    decks.run_all({folders[name]: deck(header, environment["SIGNOFF_NETLIST"], code, temp, root)
+                   for name, (code, temp) in runs.items()})
+    vdd = float(environment["SIGNOFF_VDD"])
+    return {name: fixed_mhz(os.path.join(folders[name], "held.txt"), vdd, runs[name][0])
+            for name in runs}
 
 
 def measure(name, code, temp, environment):
-    folder = os.path.join(environment["SIGNOFF_DIR"], name)
-    with open(environment["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    decks.run_all({folder: deck(header, environment["SIGNOFF_NETLIST"], code, temp, os.getcwd())})
-    vdd = float(environment["SIGNOFF_VDD"])
-    data = waveform.load(os.path.join(folder, "trim.txt"))
-    check_code(data, code, vdd)
-    return fixed_mhz(data, vdd)
+    return measure_all({name: (code, temp)}, environment)[name]
 
 
 def main():
@@ -51,18 +44,18 @@ def main():
     try:
         measured = measure("untrimmed_27C", trim.DEFAULT_CODE, TRIM_TEMP, environment)
         code, clipped = trim.code_for(measured)
-        trimmed = measure("trimmed", code, temp, environment)
-        if temp == TRIM_TEMP:
-            untrimmed = measured
-        else:
-            untrimmed = measure("untrimmed", trim.DEFAULT_CODE, temp, environment)
-    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        runs = {"trimmed": (code, temp)}
+        if temp != TRIM_TEMP:
+            runs["untrimmed"] = (trim.DEFAULT_CODE, temp)
+        found = measure_all(runs, environment)
+    except (RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
         sys.exit(f"trim: {error}")
     print(f"untrimmed_27c_mhz = {measured:.5f}")
     print(f"trim_code = {code}")
     print(f"trim_code_clipped = {int(clipped)}")
-    waveform.emit("fixed_freq_mhz", trimmed)
-    waveform.emit("untrimmed_freq_mhz", untrimmed)
+    print(f"settled_within_pct = {100 * held.SETTLED:g}")
+    print(f"fixed_freq_mhz = {found['trimmed']:.6g}")
+    print(f"untrimmed_freq_mhz = {found.get('untrimmed', measured):.6g}")
 
 
 if __name__ == "__main__":

@@ -22,9 +22,17 @@ discharge, so every clock period is one whole period of one code.
 
 The DAC current charges the bank from VL to VH. At VH the latch sets DIS, and the DAC's NMOS
 twin discharges the bank at four times the charge current until VL resets it. CLK is the
-complement of DIS, so it rises at the start of each ramp. The sequencer registers its next
-code on the rising edge of DIS, and the units of that code join or leave the ramp at the
-bottom, where they sit at the same voltage as SAW.
+complement of DIS while the clock runs, so it rises at the start of each ramp. The sequencer
+registers its next code on the rising edge of DIS, and the units of that code join or leave
+the ramp at the bottom, where they sit at the same voltage as SAW.
+
+EN acts only at period boundaries, through a run register in control that takes EN on the
+rising edge of DIS. A stop lets the discharge in progress finish and leaves CLK low, with
+SAW held at VL and the charge current steered into a dump. A start needs no DIS edge: run
+rises as soon as EN is high, which releases SAW and the current together and raises CLK, so
+the first period after a start is a whole one of the reset code. The biases stay powered
+through a stop, and after power-up a timer of about 12 us holds run low until they have
+settled. The sequencer is held in reset while run is low.
 
 ## Pins
 
@@ -32,68 +40,91 @@ bottom, where they sit at the same voltage as SAW.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | analog in | 1.20 V from the chip's reference, through up to 10 kOhm |
-| EN | digital in | High runs the clock. Low stops it, holds SAW at VSS and resets the LFSR |
+| EN | digital in | High runs the clock. Low stops it at the end of the period in progress, with CLK low and SAW at VL, and resets the LFSR. May change at any time |
 | FIXED | digital in | High holds code 3 (2.5 MHz), low hops |
 | TRIM[4:0] | digital in | Trim code, static while EN is high. 16 is the untrimmed default |
-| CLK | digital out | Rises at the start of every period, drives 0.5 pF |
+| CLK | digital out | Rises at the start of every period and idles low while stopped, drives 0.5 pF |
 
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads),
-not from an extracted layout. All of them come from one run, the sign-off of commit 66ee634
-(`signoff run signoff/dighop.toml`) at the tt, ss_cold and ff_hot corners. Each gives the
-worst corner, and the mismatch rows the worst of their samples at tt. Rows not yet built
-stand in `signoff/pending`.
+not from an extracted layout, and from one tree, that of the commit that added this table:
+its clean-clone CI run (`signoff run signoff/dighop.toml`) at the tt, ss_cold and ff_hot
+corners, except the jitter row, which comes from `signoff sim signoff/dighop.toml jitter` at
+each corner on the same tree because the CI run's jitter deck probed a latch node that had
+been renamed. Each gives the worst corner, and the mismatch rows the worst of their samples at
+tt. Rows not yet built stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Whole clock, wrong or missing periods | 0 | 0 | every corner |
-| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.458 MHz | tt, 85 C |
-| Untrimmed frequency at code 16 (reported) | none | 1.986 to 3.461 MHz | ss_cold, ff_hot |
+| Whole clock, wrong or missing periods, EN dropped four times | 0 | 0 | every corner |
+| Net discharge over charge current (project row) | 3.6 to 4.4 | 3.813 to 4.042 | ss_cold, ff_hot |
+| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.461 to 2.545 MHz | ss_cold 85 C, ff_hot -20 C |
+| Untrimmed frequency at code 16 (reported) | none | 1.947 to 3.409 MHz | ss_cold, ff_hot |
 | Charge current at code 0 against code 16 | at most -25% | -29.9% | ff_hot |
 | Charge current at code 31 against code 16 | at least +25% | +28.0% | ff_hot |
 | Largest trim step | at most 2% | 1.899% | tt |
-| Largest trim step, 20 mismatch samples | at most 2% | 1.959% | tt |
-| Smallest trim step, 20 mismatch samples | at least 0% | 1.832% | tt |
-| Period step against nominal | 0.6 to 1.4 | 1.025 to 1.074 | ss_cold, ff_hot |
-| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.029 to 1.109 | tt |
-| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.9977 | ff_hot |
+| Largest trim step, 20 mismatch samples | at most 2% | 1.967% | tt |
+| Smallest trim step, 20 mismatch samples | at least 0% | 1.834% | tt |
+| Period step against nominal | 0.6 to 1.4 | 1.014 to 1.041 | ss_cold, ff_hot |
+| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.013 to 1.028 | tt |
+| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.99985 | ff_hot |
 | Codes visited in 128 hops | 8 | 8 | every corner |
-| RMS period jitter, .noise estimate | at most 300 ps | 265.5 ps | ff_hot |
-| Supply current, 1.8 V, 27 C | at most 60 uA | 44.1 uA | tt |
+| RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 274.9 ps | ff_hot |
+| Supply current, 1.8 V, 27 C | at most 60 uA | 47.1 uA | tt |
 | V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot |
 | V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold |
-| Start-up from a supply ramp | at most 50 us | 20.1 us | tt |
+| Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 21.7 us | ss_cold |
 
-The jitter stretch goal of 150 ps is missed at every corner (190.6 to 265.5 ps). The spur
+The first period after a start or restart is within 1.41% of its code's held period (ff_hot).
+The trim codes are 2 at ff_hot, 15 at tt and 31 at ss_cold, so ss_cold sits at the top of
+the DAC's range. The jitter stretch goal of 150 ps is missed at every corner. The spur
 reduction, the model's agreement with the transistors and the sequencer's logic bench, reset
 test and flow are not built yet.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the bench trims the part at 27 C, takes each comparator's output
-noise at its trip point from .noise (100 kHz to 10 GHz), refers it to the input through the
-comparator's gain, and divides by the ramp's slope at code 0.
+noise at its trip point from .noise, integrated from 100 kHz to 10 GHz, refers it to the input
+through the comparator's gain, and divides by the ramp's slope at code 0. Noise below
+100 kHz is left to the phase-noise budget, which is not built yet.
 
 Two blocks draw more than the plan's budget table gave them: the DAC about 21 uA at code 16
 (its gate-bus feed alone is 9.8 uA) and comp_hi about 10 uA. The whole clock, sequencer
-included, stays at 44 uA.
+included, stays at 47 uA.
 
 ## Use
 
-The whole clock at the typical corner, with every period and its code:
+The whole clock at the typical corner, untrimmed at TRIM = 16, with every period, its code
+and its frequency, a plot of the periods against time in build/clock_periods.png, and a last
+line with each code's frequency (about 4 minutes on 8 cores):
 
     make clock
 
-The tests of the measurement code, and the build they need:
+The tests of the measurement code (about 15 s, and they need no build):
 
     make test
 
-Sign-off needs the `signoff` command on the PATH (see `signoff help`), with ngspice, Verilator,
-Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. `signoff run signoff/dighop.toml`
-runs every bench at the typical, slow and fast corners and holds each figure to its limit.
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+The drawn cells, as GDS in build/gds (`make layout-plots` redraws the PNGs in doc/img):
+
+    make layout
+
+Sign-off needs these on the PATH or under `PDK_ROOT`:
+
+| Tool | For |
+|---|---|
+| `signoff` | every check and bench (`signoff help`); only a last line of SIGNOFF PASS is signed off |
+| ngspice with XSPICE, d_cosim and `ngspice vlnggen` | the benches and the co-simulated sequencer |
+| Verilator | the sequencer's co-simulation library, built by vlnggen |
+| Icarus Verilog | the sequencer's logic tests |
+| Yosys with read_slang built in | the sequencer in sky130_fd_sc_hd cells |
+| Python 3 with numpy, matplotlib, pytest and gdstk | measurements, plots, tests and the layout script |
+| sky130A under `PDK_ROOT` (default /opt/pdk) | models, cells and rule decks |
+
+`signoff run signoff/dighop.toml` runs every bench at the typical, slow and fast corners and
+holds each figure to its limit, and `signoff run signoff/dighop_CELL.toml` checks a drawn cell
+(DRC, LVS and its own row on the extracted layout). SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`. CI (`.ci/run`) builds from source, runs the tests and
-the sign-off, and prints that list.
+every configuration, and prints that list.
 
 ## Layout of the project
 
@@ -104,5 +135,7 @@ the sign-off, and prints that list.
 | rtl/ | The sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | dighop/ | Measurement code and the benches' post-processing |
-| tools/ | gm/ID tables, wire loads, the sequencer's cell netlist |
-| doc/ | Design review, design failures, wire-load rule |
+| layout/ | The gdstk scripts of the drawn cells (bank, comp_hi, comp_lo) and the kit's layers |
+| tools/ | gm/ID tables, wire loads, the sequencer's cell netlist, the discharge plot |
+| tests/ | Tests of the measurement code, and the planted faults in tests/faults |
+| doc/ | Design review, design failures, wire-load rule, plots |
