@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock clean
+.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock crossings clean
 
 all: gmid sizing cosim synth layout
 
@@ -72,6 +72,31 @@ test:
 
 signoff: all
 	signoff run signoff/dighop.toml
+
+# Crossings of the specification's ranges, outside CI, recorded in doc/crossings.rst.
+# Each run goes on after a miss, and the target fails at the end if any run failed or missed.
+CROSSINGS := crossings/dighop_crossings.toml
+CROSSING_RUNS := \
+    $(foreach corner,ss_cold_low ff_hot_low_vdd,$(foreach bench,vtoi_loop dac comp_hi_noise \
+        comp_lo_noise bank_steps trim startup,$(bench):$(corner))) \
+    jitter:ff_hot_low_vdd \
+    trim+sheets_poly_high:poly_high_nd_low trim+sheets_poly_low:poly_low_nd_high \
+    trim+sheets_poly_high:ss_cold_poly_high_nd_low trim+sheets_poly_low:ff_hot_poly_low_nd_high
+
+# sign-off corners for comparison, from the project's own configurations
+CROSSING_REFERENCES := dighop:trim:tt dighop:trim:ss_cold dighop:trim:ff_hot \
+    dighop_comp_lo:comp_lo_noise:ff_hot
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings; failed=0; \
+	for run in $(CROSSING_RUNS) $(addprefix signoff/,$(CROSSING_REFERENCES)); do \
+	    case $$run in signoff/*) config=$${run%%:*}.toml; run=$${run#*:};; *) config=$(CROSSINGS);; esac; \
+	    benches=$$(echo $${run%%:*} | tr + ' '); corner=$${run##*:}; out=$(BUILD)/crossings/$${run%%[+:]*}.$$corner; \
+	    echo "signoff sim $$config $$benches --corner $$corner --samples 0 -j 1 --out $$out"; \
+	    signoff sim $$config $$benches --corner $$corner --samples 0 -j 1 --out $$out > $$out.log 2>&1 || failed=1; \
+	    grep -e '^row ' -e 'failed' $$out.log; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf $(BUILD)

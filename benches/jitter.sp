@@ -68,7 +68,19 @@ set high_start = $&high_start
 set high_stop = $&high_stop
 dc Vsaw $high_start $high_stop 25u
 meas dc high_trip when v(set)=v(xload_high.set_n)
-set high_point = $&high_trip
+
+* output noise at comp_hi's trip point, from 10 Hz for the gain
+* noise leaves the integrated plot current, with every generator's share (the last argument),
+* and the spectra in the plot before it.
+* The trip is set from the measured vector itself: its text form keeps six digits, which
+* at comp_lo's gain of about 10^4 moves the output off the latch's threshold.
+alter Vsaw dc = high_trip
+op
+wrdata trip_high.txt v(saw) v(set) v(xload_high.set_n)
+noise v(set) Vsaw dec 20 10 10G 1
+print all > generators_high.txt
+setplot previous
+wrdata noise_high.txt onoise_spectrum inoise_spectrum
 
 * comp_lo trip, in three sweeps because its gain is about ten times higher
 dc Vsaw $low_start $low_stop 2m
@@ -85,20 +97,9 @@ set low_start = $&low_start
 set low_stop = $&low_stop
 dc Vsaw $low_start $low_stop 2u
 meas dc low_trip when v(rst)=v(xload_low.latch_q)
-set low_point = $&low_trip
 
-* output noise at each trip point, from 10 Hz for the gain
-* noise leaves the integrated plot current, with every generator's share (the last argument),
-* and the spectra in the plot before it.
-alter Vsaw dc = $high_point
-op
-wrdata trip_high.txt v(saw) v(set) v(xload_high.set_n)
-noise v(set) Vsaw dec 20 10 10G 1
-print all > generators_high.txt
-setplot previous
-wrdata noise_high.txt onoise_spectrum inoise_spectrum
-
-alter Vsaw dc = $low_point
+* output noise at comp_lo's trip point
+alter Vsaw dc = low_trip
 op
 wrdata trip_low.txt v(saw) v(rst) v(xload_low.latch_q)
 noise v(rst) Vsaw dec 20 10 10G 1

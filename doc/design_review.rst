@@ -85,8 +85,9 @@ no requirement was eased. A second reading of the plan found cases 10 and 11, an
      - The ladder is res_high_po with at most 5% of its resistance in n-diffusion, outside
        the VH and VL taps. sizing/vtoi.py prints the ratio's move with the two types at
        opposite limits.
-     - sizing/vtoi.py; the trim and trimmed-frequency runs with the resistor types at
-       opposite limits are not built yet and stand in signoff/pending
+     - sizing/vtoi.py, and the trim and trimmed-frequency runs with the resistor types at
+       opposite limits in make crossings (doc/crossings.rst), met with 0.66 of a code left
+       at the top of the range
    * - 11
      - The jitter budget added the two effects of VH noise (a longer ramp and a longer
        discharge) as if independent. With v_H = 0.50 mV, v_L = 0.10 mV, s = 1.94 mV/ns and
@@ -100,7 +101,8 @@ no requirement was eased. A second reading of the plan found cases 10 and 11, an
      - Fails trim at the resistor-type crossing
      - At most 5% n-diffusion. The trimmed-frequency budget is 2.5% drift, 1.35%
        quantization and 0.75% delay drift, with 0.4% left.
-     - trim bench at every corner; the resistor-type crossings are not built yet
+     - trim bench at every corner, and the trim runs with the resistor types at opposite
+       limits in make crossings (doc/crossings.rst)
    * - 13
      - An allowance of 0.33 mV a comparator gave 313 ps at ff_hot after trim, and the
        untrimmed code at ss_cold gave 370 ps.

@@ -135,3 +135,10 @@ Jitter deck after the control rewrite
    run register settled either way and its SAW hold pulled the real VLH down, so the trip
    point read from the sweep missed the operating point by 60 mV at tt. The deck now probes
    latch_q and gives each load's SAW hold its own grounded node.
+
+Trip point rounded to six digits
+   The jitter deck carried each comparator's trip point from its sweep to the noise analysis
+   as text, which keeps six digits. At ss_cold on the extracted core that moved SAW by 0.5 uV,
+   and at comp_lo's gain of about 10^5 to the latch input RST sat 0.23 V off the latch's
+   threshold, so the bench failed (the CI run of the drawn core). The deck now sets SAW from
+   the measured vector itself, right after each comparator's sweep.

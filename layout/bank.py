@@ -8,7 +8,7 @@ from kit import (CAPM, DIFF, LI1, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC
                  POLY, PSDM, TAP, VIA, VIA2, VIA3, label, rect)
 
 UNITS = 7
-BASE_SIDE = 20.39
+BASE_SIDE = 19.14
 UNIT_SIDE = [5.89, 6.2, 6.53, 6.89, 7.28, 7.72, 8.2]
 DUMMY_SIDE = 7.0
 

@@ -52,6 +52,12 @@ OVERLAP = {"n": 0.25e-15, "p": 0.25e-15}
 UNIT_SWITCH_MEASURED = 19.6e-15
 BANK_LOAD_MEASURED = 36.8e-15
 
+# The base gives up the drawn bank's wiring on SAW and what else the extracted core adds, so
+# that the typical part trims between codes 14 and 15. The wiring is 276 fF at code 3 (bank
+# bench at tt, 4.248 pF extracted against 3.972 pF on the schematic), and the extracted core
+# with 181 fF less base still trimmed to code 17.04 at tt, 4.9% of C_on slow.
+EXTRACTED_ALLOWANCE = 396e-15
+
 # Split of each capacitor into equal instances, for the common-centroid layout
 BASE_PIECES = 4
 UNIT_PIECES = 2
@@ -200,7 +206,7 @@ def main():
           f"{UNIT_SWITCH_MEASURED * 1e15:.1f} fF measured and used")
     print()
 
-    base = targets[7] - EXTERNAL - BANK_LOAD_MEASURED
+    base = targets[7] - EXTERNAL - BANK_LOAD_MEASURED - EXTRACTED_ALLOWANCE
     planned = {f"XCB{k}": mim_side(base / BASE_PIECES) for k in range(1, BASE_PIECES + 1)}
     side = planned["XCB1"]
     print("MIM (sky130_fd_pr__cap_mim_m3_1, square, W = L), with its edge term and its spread at cap high "
@@ -208,7 +214,7 @@ def main():
     print(f"XCB1..{BASE_PIECES}  base  {BASE_PIECES} x W=L={side:.2f}  "
           f"{BASE_PIECES * mim_value(side) * 1e12:.4f} pF (area term alone {BASE_PIECES * MIM_DENSITY * side ** 2 * 1e12:.4f})  "
           f"{mim_value(side, 'high') / mim_value(side) - 1:+.1%} {mim_value(side, 'low') / mim_value(side) - 1:+.1%}  "
-          "code 7 less external and switch load")
+          "code 7 less external and switch load and the extracted allowance")
     for k, step in enumerate(steps):
         mim = step - UNIT_SWITCH_MEASURED
         side = mim_side(mim / UNIT_PIECES)

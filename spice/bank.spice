@@ -2,10 +2,10 @@
 .subckt bank VDD VSS SAW VLH DIS T6 T5 T4 T3 T2 T1 T0
 
 * base
-XCB1 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=20.39 L=20.39 ; quarter of the base
-XCB2 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=20.39 L=20.39 ; quarter of the base
-XCB3 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=20.39 L=20.39 ; quarter of the base
-XCB4 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=20.39 L=20.39 ; quarter of the base
+XCB1 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=19.14 L=19.14 ; quarter of the base, less what the extracted core adds on SAW
+XCB2 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=19.14 L=19.14 ; quarter of the base, less what the extracted core adds on SAW
+XCB3 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=19.14 L=19.14 ; quarter of the base, less what the extracted core adds on SAW
+XCB4 SAW VSS sky130_fd_pr__cap_mim_m3_1 W=19.14 L=19.14 ; quarter of the base, less what the extracted core adds on SAW
 
 * unit 0
 XMPT0 nor0 T0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.45 as=0.402 pd=1.9 ps=1.9 ; NOR2 pull-up, minimum

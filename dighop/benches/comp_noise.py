@@ -5,9 +5,10 @@ import sys
 import numpy as np
 
 from dighop import noise, waveform
+from dighop.design import N_DISCHARGE
 
 # code-0 ramp of the trimmed clock
-DISCHARGE_RATIO = 4
+DISCHARGE_RATIO = N_DISCHARGE
 HIGH_THRESHOLD_V = 1.0
 LOW_THRESHOLD_V = 0.3
 CODE0_HZ = 2.125e6

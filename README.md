@@ -47,40 +47,47 @@ settled. The sequencer is held in reset while run is low.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads),
-not from an extracted layout, and from one tree, that of the commit that added this table:
-its clean-clone CI run (`signoff run signoff/dighop.toml`) at the tt, ss_cold and ff_hot
-corners, except the jitter row, which comes from `signoff sim signoff/dighop.toml jitter` at
-each corner on the same tree because the CI run's jitter deck probed a latch node that had
-been renamed. Each gives the worst corner, and the mismatch rows the worst of their samples at
-tt. Rows not yet built stand in `signoff/pending`.
+The bank and both comparators are simulated from their extracted layouts in every bench, and
+vtoi, dac and control from their schematics (transistor netlists with estimated wire loads).
+Every figure below comes from the tree of the commit that added this table: its clean-clone
+CI run (`signoff run` of every configuration) at the tt, ss_cold and ff_hot corners, except
+the jitter row, which comes from `signoff sim signoff/dighop.toml jitter` at each corner on
+the same tree, because the CI run's jitter deck lost comp_lo's trip point at ss_cold (see
+doc/failures.rst). Each gives the worst corner, and the mismatch rows the worst of their
+samples at tt. Rows not yet built or not yet met stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Whole clock, wrong or missing periods, EN dropped four times | 0 | 0 | every corner |
-| Net discharge over charge current (project row) | 3.6 to 4.4 | 3.813 to 4.042 | ss_cold, ff_hot |
-| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.461 to 2.545 MHz | ss_cold 85 C, ff_hot -20 C |
-| Untrimmed frequency at code 16 (reported) | none | 1.947 to 3.409 MHz | ss_cold, ff_hot |
+| Net discharge over charge current (project row) | 3.6 to 4.4 | 3.814 to 4.044 | ss_cold, ff_hot |
+| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.458 to 2.538 MHz | tt 85 C, ff_hot -20 C |
+| Untrimmed frequency at code 16 (reported) | none | 1.986 to 3.455 MHz | ss_cold, ff_hot |
 | Charge current at code 0 against code 16 | at most -25% | -29.9% | ff_hot |
 | Charge current at code 31 against code 16 | at least +25% | +28.0% | ff_hot |
 | Largest trim step | at most 2% | 1.899% | tt |
 | Largest trim step, 20 mismatch samples | at most 2% | 1.967% | tt |
 | Smallest trim step, 20 mismatch samples | at least 0% | 1.834% | tt |
-| Period step against nominal | 0.6 to 1.4 | 1.014 to 1.041 | ss_cold, ff_hot |
-| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.013 to 1.028 | tt |
-| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.99985 | ff_hot |
+| Period step against nominal | 0.6 to 1.4 | 1.105 to 1.244 | tt, ff_hot |
+| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.104 to 1.218 | tt |
+| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.99982 | ss_cold |
 | Codes visited in 128 hops | 8 | 8 | every corner |
-| RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 274.9 ps | ff_hot |
-| Supply current, 1.8 V, 27 C | at most 60 uA | 47.1 uA | tt |
+| RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 261.6 ps | ff_hot |
+| Supply current, 1.8 V, 27 C | at most 60 uA | 46.4 uA | tt |
 | V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot |
 | V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold |
 | Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 21.7 us | ss_cold |
+| Bank: worst capacitance step against its nominal share | at most 40% | 28.3% | ff_hot |
+| comp_hi: trip-point noise over the code-0 slope | at most 300 ps | 126.1 ps | ff_hot |
+| comp_lo: trip-point noise over the code-0 slope | at most 300 ps | 148.6 ps | ff_hot |
+| comp_hi, allocation (project row) | at most 0.30 mV | 0.234 mV | ff_hot |
+| comp_lo, allocation (project row) | at most 0.30 mV | 0.276 mV | ff_hot |
+| comp_lo, allocation at 1.62 V (project row, pending) | at most 0.30 mV | 0.319 mV, missed | ff_hot |
 
-The first period after a start or restart is within 1.41% of its code's held period (ff_hot).
-The trim codes are 2 at ff_hot, 15 at tt and 31 at ss_cold, so ss_cold sits at the top of
-the DAC's range. The jitter stretch goal of 150 ps is missed at every corner. The spur
-reduction, the model's agreement with the transistors and the sequencer's logic bench, reset
-test and flow are not built yet.
+The trim codes on the extracted core are 1 at ff_hot, 14 at tt and 30 at ss_cold, one code
+from each end of the DAC's range. The first period after a start or restart is within 0.29%
+of its code's held period. The jitter stretch goal of 150 ps is missed at every corner. The
+spur reduction, the model's agreement with the transistors and the sequencer's logic bench,
+reset test and flow are not built yet.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the bench trims the part at 27 C, takes each comparator's output
@@ -90,7 +97,29 @@ through the comparator's gain, and divides by the ramp's slope at code 0. Noise 
 
 Two blocks draw more than the plan's budget table gave them: the DAC about 21 uA at code 16
 (its gate-bus feed alone is 9.8 uA) and comp_hi about 10 uA. The whole clock, sequencer
-included, stays at 47 uA.
+included, stays at 46 uA.
+
+The crossings of the specification's ranges (slow and cold with low passives, fast and hot at
+1.62 V with high passives, and the ladder's poly and n-diffusion at opposite limits) are run by
+`make crossings`, outside CI, and recorded in doc/crossings.rst.
+
+## Drawn core
+
+The bank with its switches and both comparators are drawn by gdstk scripts under layout/,
+with the kit's layer numbers from its KLayout layer map. Each is DRC and LVS clean in its own
+configuration (signoff/dighop_bank.toml, dighop_comp_hi.toml, dighop_comp_lo.toml), which
+also holds the cell's own row on its extracted netlist, and every bench of the clock in
+signoff/dighop.toml simulates these extracted netlists in place of the schematics.
+
+| Cell | Size | Drawing | Own row |
+|---|---|---|---|
+| bank | 94 x 60 um | base quarters at the centre, unit halves point-symmetric about it, dummy ring, bottom plates at VSS | worst capacitance step against its nominal share |
+| comp_hi | 18 x 16 um | pair AABBBBAA in W = 1 fingers, dummies at both ends | trip-point noise over the code-0 slope, and the 0.30 mV allocation |
+| comp_lo | 27 x 15 um | pair in 30 fingers of W = 0.5 (8 on VL, 22 on SAW) in common centroid, dummies at both ends | the same |
+
+The wiring on SAW in the drawn bank, about 276 fF at code 3, would have moved the typical trim
+code from between 14 and 15 to about 19, so the base quarters shrank from 20.39 um to
+19.14 um (sizing/bank.py gives the allowance).
 
 ## Use
 
