@@ -274,7 +274,7 @@ netlist column says what was simulated: "extracted" is the drawn cell's extracti
      - comp_lo_noise
      - ff_hot_low_vdd
      - comp_lo_jitter
-     - 171.8 ps
+     - 171.8 ps, 134.7 ps after the mend
      - at most 300
      - met
      - extracted
@@ -282,9 +282,9 @@ netlist column says what was simulated: "extracted" is the drawn cell's extracti
      - comp_lo_noise
      - ff_hot_low_vdd
      - comp_lo_allocation
-     - 0.319 mV
+     - 0.319 mV, 0.251 mV after the mend
      - at most 0.30
-     - **missed**
+     - **missed**, then met
      - extracted
    * - Bank
      - bank_steps
@@ -432,8 +432,8 @@ of 0.876 and 1.179 times tt agree with R_vi and a ladder ratio that moves by abo
 split. The tightest cases are ss_cold_poly_high_nd_low, which asks for code 30.34 of 31, and
 ff_hot_poly_low_nd_high, which asks for 0.86 of 0.
 
-Misses
-------
+Misses and mends
+----------------
 
 comp_lo_allocation at ff_hot_low_vdd
    The input-referred noise of comp_lo at its trip point is 0.319 mV against the allocation of
@@ -450,10 +450,14 @@ comp_lo_allocation at ff_hot_low_vdd
    output conductance nearly doubles, and the mirror load, which makes almost 90% of the
    output noise, then weighs more at the input. These operating-point figures come from the
    ff_hot_low_vdd deck of comp_lo_noise, run for an operating point at its trip point in place
-   of the noise analysis, at 1.62 V and again with VDD at 1.98 V. No circuit was changed. The
-   case is kept as the row comp_lo_allocation_low_supply of signoff/dighop_comp_lo.toml (the
-   allocation at 1.62 V at every corner), which misses at ff_hot with 0.319 mV and stands in
-   signoff/pending. The whole clock's jitter row at this corner is below.
+   of the noise analysis, at 1.62 V and again with VDD at 1.98 V.
+   The mend gives the pair its headroom back: the NMOS mirror XM4 and XM5 went from W = 1 to
+   W = 2 (L = 0.5), which lowers its gate voltage, and the gain stage XM6 from W = 2 to W = 4
+   to stay twice XM5. The same command then reads 0.251 mV and 134.7 ps at ff_hot_low_vdd, and
+   comp_lo's own configuration 0.229 mV at ff_hot. The case is kept as the row
+   comp_lo_allocation_low_supply of signoff/dighop_comp_lo.toml (the allocation at 1.62 V at
+   every corner), met at 0.251 mV at ff_hot. The whole clock's jitter row at this corner, run
+   before the mend, is below.
 
 Whole clock's jitter at ff_hot_low_vdd
    The clock's jitter row is the judge of a comparator's noise, so the jitter bench (trim at

@@ -1,5 +1,4 @@
 """DIGHOP capacitor bank: MIM array in common centroid above a row of switch and driver slices."""
-import sys
 
 import gdstk
 
@@ -376,13 +375,5 @@ def bank():
     return cell
 
 
-def main(argv):
-    cell = bank()
-    path = kit.write(cell, kit.output_folder(argv))
-    print(f"wrote {path}")
-    if "--png" in argv:
-        kit.plot(cell, argv[argv.index("--png") + 1])
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    kit.main(bank)

@@ -1,5 +1,4 @@
 """comp_hi layout: tail and sink row, interdigitated NMOS input pair, PMOS mirror and gain stage."""
-import sys
 
 import gdstk
 
@@ -241,13 +240,5 @@ def draw():
     return cell
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    cell = draw()
-    print(kit.write(cell, kit.output_folder(argv)))
-    if "--png" in argv:
-        kit.plot(cell, argv[argv.index("--png") + 1])
-
-
 if __name__ == "__main__":
-    main()
+    kit.main(draw)

@@ -36,7 +36,7 @@ VL_GROUPS = (4, 6, 8, 10)
 VSS_RAIL = 0.3
 NMOS_ROWS = (1.5, 1.0)
 NMOS_BOTTOM = 2.0
-MIRROR_GATES = 2.95
+MIRROR_GATES = 3.45
 GAIN_GATES = 3.45
 INVERTER_GATE = 3.95
 NWELL_BOTTOM = 4.2
@@ -218,7 +218,7 @@ def pmos_row(cell):
 def nmos_row(cell):
     """Mirror XM4/XM5 as ABBA with mirror-tied dummies, gain stage XM6 and output NMOS XM8."""
     vss = []
-    mirror_columns, mirror_gates, mirror_licons = strip(cell, 8.0, NMOS_BOTTOM, 0.5, [0.5] * 6)
+    mirror_columns, mirror_gates, mirror_licons = strip(cell, 8.0, NMOS_BOTTOM, 1.0, [0.5] * 6)
     nets = ["mirror", "mirror", "VSS", "first", "VSS", "mirror", "mirror"]
     first_row, mirror_row = NMOS_ROWS[1], NMOS_ROWS[0]
     for x, net in zip(mirror_columns, nets):
@@ -228,29 +228,31 @@ def nmos_row(cell):
         else:
             column_wire(cell, x, mirror_licons, mirror_row if net == "mirror" else first_row)
     for gate in mirror_gates:
-        gate_wire(cell, gate, 0.5, NMOS_BOTTOM, NMOS_BOTTOM + 0.5, MIRROR_GATES)
+        gate_wire(cell, gate, 0.5, NMOS_BOTTOM, NMOS_BOTTOM + 1.0, MIRROR_GATES)
 
-    gain_columns, gain_gates, gain_licons = strip(cell, 15.0, NMOS_BOTTOM, 1.0, [0.5, 0.5, 0.15])
-    for x in (gain_columns[0], gain_columns[2]):
+    # XM6's four fingers, then XM8 on the last VSS column
+    gain_columns, gain_gates, gain_licons = strip(cell, 15.0, NMOS_BOTTOM, 1.0, [0.5] * 4 + [0.15])
+    for x in gain_columns[0:5:2]:
         column_wire(cell, x, gain_licons, VSS_RAIL)
         vss.append(x)
-    column_wire(cell, gain_columns[1], gain_licons, NMOS_ROWS[0])
-    column_wire(cell, gain_columns[3], gain_licons, NMOS_ROWS[1])
-    for gate in gain_gates[:2]:
+    for x in gain_columns[1:5:2]:
+        column_wire(cell, x, gain_licons, NMOS_ROWS[0])
+    column_wire(cell, gain_columns[5], gain_licons, NMOS_ROWS[1])
+    for gate in gain_gates[:4]:
         gate_wire(cell, gate, 0.5, NMOS_BOTTOM, NMOS_BOTTOM + 1.0, GAIN_GATES)
-    gate_wire(cell, gain_gates[2], 0.15, NMOS_BOTTOM, NMOS_BOTTOM + 1.0, INVERTER_GATE)
+    gate_wire(cell, gain_gates[4], 0.15, NMOS_BOTTOM, NMOS_BOTTOM + 1.0, INVERTER_GATE)
 
     row(cell, mirror_columns[0] - 0.15, mirror_columns[-1] + 0.15, mirror_row)
     row(cell, mirror_columns[3] - 0.15, DROPS["first"] + VIA_END, first_row)
     row(cell, mirror_gates[0] - 0.2, mirror_gates[-1] + 0.2, MIRROR_GATES)
     row(cell, gain_columns[1] - 0.15, DROPS["second"] + VIA_END, NMOS_ROWS[0])
-    row(cell, gain_columns[3] - 0.15, DROPS["RST"] + VIA_END, NMOS_ROWS[1])
-    row(cell, DROPS["first"] - VIA_END, gain_gates[1] + 0.15, GAIN_GATES)
-    row(cell, gain_gates[2] - 0.15, DROPS["second"] + VIA_END, INVERTER_GATE)
+    row(cell, gain_columns[5] - 0.15, DROPS["RST"] + VIA_END, NMOS_ROWS[1])
+    row(cell, DROPS["first"] - VIA_END, gain_gates[3] + 0.15, GAIN_GATES)
+    row(cell, gain_gates[4] - 0.15, DROPS["second"] + VIA_END, INVERTER_GATE)
 
     rect(cell, NPC, mirror_gates[0] - 0.185, MIRROR_GATES - 0.185, mirror_gates[-1] + 0.185,
          MIRROR_GATES + 0.185)
-    rect(cell, NPC, gain_gates[0] - 0.185, GAIN_GATES - 0.185, gain_gates[2] + 0.185, INVERTER_GATE + 0.185)
+    rect(cell, NPC, gain_gates[0] - 0.185, GAIN_GATES - 0.185, gain_gates[4] + 0.185, INVERTER_GATE + 0.185)
     rect(cell, NSDM, mirror_columns[0] - 0.145 - IMPLANT, NMOS_BOTTOM - IMPLANT,
          gain_columns[-1] + 0.145 + IMPLANT, NMOS_BOTTOM + 1.0 + IMPLANT)
     return vss
@@ -289,16 +291,5 @@ def comp_lo():
     return cell
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    cell = comp_lo()
-    print(kit.write(cell, kit.output_folder(argv)))
-    if "--png" in argv:
-        path = argv[argv.index("--png") + 1]
-        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-        kit.plot(cell, path)
-        print(path)
-
-
 if __name__ == "__main__":
-    main()
+    kit.main(comp_lo)

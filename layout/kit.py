@@ -58,6 +58,18 @@ def write(cell, folder):
     return path
 
 
+def main(draw, argv=None):
+    """Write the cell that draw() makes into --out, and its PNG to --png if asked."""
+    argv = sys.argv[1:] if argv is None else argv
+    cell = draw()
+    print(f"wrote {write(cell, output_folder(argv))}")
+    if "--png" in argv:
+        path = argv[argv.index("--png") + 1]
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        plot(cell, path)
+        print(f"wrote {path}")
+
+
 def output_folder(argv=None):
     """Folder from the command line's --out, build/gds by default."""
     argv = sys.argv[1:] if argv is None else argv

@@ -13,12 +13,15 @@ XM2 mirror VL tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=0.6 as=0.6 pd=6.
 XM3 first SAW tail VDD sky130_fd_pr__pfet_01v8_lvt W=11 L=0.5 ad=1.65 as=1.65 pd=17.6 ps=17.6 ; 2.75 times XM2, delay compensation
 
 * mirror load
-* Drawn as two W=0.5 fingers each, ABBA.
-XM4 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; small for a fast first node
-XM5 first mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; same as XM4
+* Drawn as two W=1 fingers each, ABBA.
+* At 1.62 V and ff_hot the mirror's gate voltage left the pair about 0.10 V of V_SD at W=1, which
+* halved the trip gain. The wider mirror needs less gate voltage.
+XM4 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; wider for the pair's headroom at 1.62 V
+XM5 first mirror VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; same as XM4
 
 * gain stage
-XM6 second first VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.3 as=0.445 pd=2.6 ps=3.89 ; twice XM5
+* Drawn as four W=1 fingers.
+XM6 second first VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.6 as=0.745 pd=5.2 ps=6.49 ; twice XM5
 XM7 second PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=2.4 as=3.56 pd=17.2 ps=25.78 ; four PB units, 4 uA
 
 * output inverter
