@@ -142,3 +142,10 @@ Trip point rounded to six digits
    and at comp_lo's gain of about 10^5 to the latch input RST sat 0.23 V off the latch's
    threshold, so the bench failed (the CI run of the drawn core). The deck now sets SAW from
    the measured vector itself, right after each comparator's sweep.
+
+One short period in a held run
+   The clean-clone CI run of 111f608 failed the codes and clock benches at ff_hot: the held
+   run at code 6 gave periods of 253.78 ns but one of 253.14 ns, so its last three spread by
+   0.25% against the 0.2% that a reference must agree within. The same deck with the time step
+   capped at 0.5 ns in place of 1 ns gave every period within 0.005%, so the held runs now use
+   0.5 ns.
