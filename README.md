@@ -49,45 +49,43 @@ settled. The sequencer is held in reset while run is low.
 
 The bank and both comparators are simulated from their extracted layouts in every bench, and
 vtoi, dac and control from their schematics (transistor netlists with estimated wire loads).
-Every figure below comes from the tree of the commit that added this table: its clean-clone
-CI run (`signoff run` of every configuration) at the tt, ss_cold and ff_hot corners, except
-the jitter row, which comes from `signoff sim signoff/dighop.toml jitter` at each corner on
-the same tree, because the CI run's jitter deck lost comp_lo's trip point at ss_cold (see
-doc/failures.rst). Each gives the worst corner, and the mismatch rows the worst of their
-samples at tt. Rows not yet built or not yet met stand in `signoff/pending`.
+Every figure below comes from one run, the clean-clone CI run of commit d2b0312 (`.ci/run`,
+which runs `signoff run` on every configuration) at the tt, ss_cold and ff_hot corners. Each
+gives the worst corner, and the mismatch rows the worst of their samples at tt. Rows not yet
+built stand in `signoff/pending`.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Whole clock, wrong or missing periods, EN dropped four times | 0 | 0 | every corner |
-| Net discharge over charge current (project row) | 3.6 to 4.4 | 3.814 to 4.044 | ss_cold, ff_hot |
-| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.458 to 2.538 MHz | tt 85 C, ff_hot -20 C |
-| Untrimmed frequency at code 16 (reported) | none | 1.986 to 3.455 MHz | ss_cold, ff_hot |
-| Charge current at code 0 against code 16 | at most -25% | -29.9% | ff_hot |
-| Charge current at code 31 against code 16 | at least +25% | +28.0% | ff_hot |
-| Largest trim step | at most 2% | 1.899% | tt |
-| Largest trim step, 20 mismatch samples | at most 2% | 1.967% | tt |
-| Smallest trim step, 20 mismatch samples | at least 0% | 1.834% | tt |
-| Period step against nominal | 0.6 to 1.4 | 1.105 to 1.244 | tt, ff_hot |
-| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.104 to 1.218 | tt |
-| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.99982 | ss_cold |
-| Codes visited in 128 hops | 8 | 8 | every corner |
-| RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 261.6 ps | ff_hot |
-| Supply current, 1.8 V, 27 C | at most 60 uA | 46.4 uA | tt |
-| V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot |
-| V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold |
-| Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 21.7 us | ss_cold |
-| Bank: worst capacitance step against its nominal share | at most 40% | 28.3% | ff_hot |
-| comp_hi: trip-point noise over the code-0 slope | at most 300 ps | 126.1 ps | ff_hot |
-| comp_lo: trip-point noise over the code-0 slope | at most 300 ps | 148.6 ps | ff_hot |
-| comp_hi, allocation (project row) | at most 0.30 mV | 0.234 mV | ff_hot |
-| comp_lo, allocation (project row) | at most 0.30 mV | 0.276 mV | ff_hot |
-| comp_lo, allocation at 1.62 V (project row, pending) | at most 0.30 mV | 0.319 mV, missed | ff_hot |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| Whole clock, wrong or missing periods, EN dropped four times | 0 | 0 | every corner | extracted core |
+| Net discharge over charge current (project row) | 3.6 to 4.4 | 3.814 to 4.044 | ss_cold, ff_hot | extracted core |
+| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.453 to 2.575 MHz | ss_cold 85 C, ff_hot -20 C | extracted core |
+| Untrimmed frequency at code 16 (reported) | none | 1.958 to 3.414 MHz | ss_cold, ff_hot | extracted core |
+| Charge current at code 0 against code 16 | at most -25% | -29.9% | ff_hot | schematic |
+| Charge current at code 31 against code 16 | at least +25% | +28.0% | ff_hot | schematic |
+| Largest trim step | at most 2% | 1.899% | tt | schematic |
+| Largest trim step, 20 mismatch samples | at most 2% | 1.967% | tt | schematic |
+| Smallest trim step, 20 mismatch samples | at least 0% | 1.834% | tt | schematic |
+| Period step against nominal | 0.6 to 1.4 | 1.103 to 1.240 | tt, ff_hot | extracted core |
+| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.098 to 1.213 | tt | extracted core |
+| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.99975 | ss_cold | extracted core |
+| Codes visited in 128 hops | 8 | 8 | every corner | extracted core |
+| RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 237.9 ps | ff_hot | extracted core |
+| Supply current, 1.8 V, 27 C | at most 60 uA | 47.0 uA | tt | extracted core |
+| V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot | schematic |
+| V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold | schematic |
+| Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 21.7 us | ss_cold | extracted core |
+| Bank: worst capacitance step against its nominal share | at most 40% | 28.3% | ff_hot | extracted bank |
+| comp_hi: trip-point noise over the code-0 slope | at most 300 ps | 126.1 ps | ff_hot | extracted comp_hi |
+| comp_lo: trip-point noise over the code-0 slope | at most 300 ps | 123.0 ps | ff_hot | extracted comp_lo |
+| comp_hi, allocation (project row) | at most 0.30 mV | 0.234 mV | ff_hot | extracted comp_hi |
+| comp_lo, allocation (project row) | at most 0.30 mV | 0.229 mV | ff_hot | extracted comp_lo |
+| comp_lo, allocation at 1.62 V (project row) | at most 0.30 mV | 0.251 mV | ff_hot | extracted comp_lo |
 
-The trim codes on the extracted core are 1 at ff_hot, 14 at tt and 30 at ss_cold, one code
-from each end of the DAC's range. The first period after a start or restart is within 0.29%
-of its code's held period. The jitter stretch goal of 150 ps is missed at every corner. The
-spur reduction, the model's agreement with the transistors and the sequencer's logic bench,
-reset test and flow are not built yet.
+The trim codes on the extracted core are 2 at ff_hot, 15 at tt and 31 at ss_cold (unclipped),
+so the slow corner sits at the top of the DAC's range. The first period after a start or
+restart is within 1.2% of its code's held period. The jitter stretch goal of 150 ps is missed
+at every corner (154.3 to 237.9 ps). The spur reduction, the model's agreement with the
+transistors and the sequencer's logic bench, reset test and flow are not built yet.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the bench trims the part at 27 C, takes each comparator's output
@@ -97,11 +95,29 @@ through the comparator's gain, and divides by the ramp's slope at code 0. Noise 
 
 Two blocks draw more than the plan's budget table gave them: the DAC about 21 uA at code 16
 (its gate-bus feed alone is 9.8 uA) and comp_hi about 10 uA. The whole clock, sequencer
-included, stays at 46 uA.
+included, stays at 47 uA.
 
 The crossings of the specification's ranges (slow and cold with low passives, fast and hot at
 1.62 V with high passives, and the ladder's poly and n-diffusion at opposite limits) are run by
 `make crossings`, outside CI, and recorded in doc/crossings.rst.
+
+## CI time
+
+The same run took 19.8 minutes on this 8-core machine and 130.4 CPU-minutes in all (129.1 user
+and 1.3 sys, as `times` prints them at the end of `.ci/run`). Each bench's wall minutes, from
+its run folders (`tools/bench_times.py`, which CI prints), with many benches sharing the cores:
+
+| Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
+|---|---|---|---|---|
+| clock (with its eight held references) | 11.1 | 10.6 | 11.5 | |
+| hop | 8.3 | 7.1 | 8.7 | |
+| codes | 2.3 | 2.1 | 2.4 | 22.6 for 10 |
+| trim, at -20 / 27 / 85 C | 2.2 / 2.3 / 2.2 | 2.2 / 2.1 / 0.8 | 0.9 / 0.9 / 0.9 | |
+| jitter | 1.9 | 3.8 | 1.9 | |
+| startup | 3.1 | 2.5 | 4.0 | |
+| current | 3.4 | | | |
+| dac | 0.1 | 0.2 | 0.1 | 2.4 for 20 |
+| vtoi_loop, bank_steps, comp_hi_noise, comp_lo_noise | under 0.1 | under 0.1 | under 0.1 | |
 
 ## Drawn core
 
@@ -119,7 +135,7 @@ signoff/dighop.toml simulates these extracted netlists in place of the schematic
 
 The wiring on SAW in the drawn bank, about 276 fF at code 3, would have moved the typical trim
 code from between 14 and 15 to about 19, so the base quarters shrank from 20.39 um to
-19.14 um (sizing/bank.py gives the allowance).
+19.14 um (sizing/bank.py gives the allowance). The typical part now trims to code 15.
 
 ## Use
 
