@@ -46,12 +46,12 @@ Xcore vdd 0 vref en trim4 trim3 trim2 trim1 trim0 t6 t5 t4 t3 t2 t1 t0 dis run c
 Cclk clk 0 0.5p
 
 .control
-save v(clk) v(dis) v(xcore.saw) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(clk) v(xcore.saw) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The step is capped at 0.5 ns: at 1 ns one period in a few hundred came out 0.25% short
 * (code 6 at ff_hot), which the settling check then refuses.
 tran 0.5n $&stop_time
 set wr_singlescale
 set wr_vecnames
-wrdata held.txt v(clk) v(dis) v(xcore.saw) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata held.txt v(clk) v(xcore.saw) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -81,8 +81,8 @@ def judge(events, en_high, fixed_high, measured, references, end, tolerance=0.02
     """Judge a whole run of the clock, period by period, with its stops and restarts.
 
     events holds the edge times (clk_rise, clk_fall, dis_rise, dis_fall, en_rise). en_high
-    and fixed_high give the level of EN and FIXED at each rising edge of DIS. measured is the code seen at each CLK rising edge and references the
-    held period of each code. The run starts at the first CLK rising edge, with the
+    and fixed_high give the level of EN and FIXED at each rising edge of DIS. measured is the
+    code seen at each CLK rising edge and references the held period of each code. The run starts at the first CLK rising edge, with the
     sequencer in reset. A DIS rising edge with EN low stops the clock after that discharge,
     and the next CLK rising edge must come when EN is high again. Edges after `end` are not
     judged. Returns the count of bad items and what each was.
@@ -168,6 +168,19 @@ def judge(events, en_high, fixed_high, measured, references, end, tolerance=0.02
             expected[index + 1] = 3
         index += 1
     close_segment()
+
+    # after the last CLK rising edge, a discharge that ends must be followed by a CLK edge:
+    # at once while EN was high at its start, else once EN is high again
+    for edge in np.flatnonzero(dis_rise > clk_rise[-1]):
+        fall = _nearest(dis_fall, dis_rise[edge], 0.0, end - dis_rise[edge])
+        if fall is None or dis_fall[fall] > end - restart_window:
+            continue
+        if en_high[edge]:
+            problems.append(("no CLK edge after the last discharge", dis_fall[fall]))
+            continue
+        en_back = en_rises[en_rises > dis_rise[edge]]
+        if en_back.size and max(en_back[0], dis_fall[fall]) < end - restart_window:
+            problems.append(("no restart after EN rose", en_back[0]))
 
     for index, rise, length in periods:
         code = expected.get(index)

@@ -153,8 +153,9 @@ no requirement was eased. A second reading of the plan found cases 10 and 11, an
      - DIS was high 42.3 ns against 344.4 ns of ramp at code 3, a ratio of 8.1 where N = 4
        gives about 4, because each rise of DIS kicked the twin's gate bus by 76 mV.
      - The design did not do what its equations say
-     - Smaller twin units at the same density and a 4 pF bypass on NSB. The kick is 6.6 mV
-       and the net discharge 3.81 to 4.04 I_ch across the corners.
+     - Smaller twin units at the same density and a 4 pF bypass on NSB. The kick is under
+       5 mV at tt (probe run of doc/img/discharge_before_after.png), and the net discharge
+       3.81 to 4.04 I_ch across the corners (clean-clone CI run named in the README).
      - clock bench's discharge_ratio_min and discharge_ratio_max, held to 3.6 to 4.4 by rows
        of the project's configuration
    * - 20

@@ -99,16 +99,18 @@ Discharge twice as fast as designed
    0.700 to 0.776 V. NSB is fed by 0.9 uA and was still 47 mV high when DIS fell, so the sink
    ran about 90% strong. The kick is the channel charge over NSB's capacitance, which does not
    depend on the overdrive, so the units shrank from W = 1.25, L = 4 to W = 0.42, L = 1.34 at
-   the same current density and NSB got a 4 pF MIM bypass. The kick is now 6.6 mV at tt. The
+   the same current density and NSB got a 4 pF MIM bypass. The kick is now under 5 mV at tt. The
    smaller units mismatch more, so the twin's diode became four units fed by 20 copy units.
    doc/img/discharge_before_after.png shows one discharge before and after
-   (tools/plot_discharge.py, probe runs at tt of e906188's netlist and of this one).
+   (tools/plot_discharge.py, probe runs at tt of e906188's netlist and of the twin as first
+   mended, with 22 copy units).
 
 Discharge ratio read through the charge sharing
    The clock bench first took the discharge slope between 0.85 and 0.45 V on the main run. The
    units that join the ramp when DIS rises pull SAW from 1.0 V to about 0.8 V at once, so the
    upper crossing fell on that step and the ratio read 3.6 to 4.5 with the code. Copy units
-   were added to 22 on that reading, which gave 4.44 to 4.48 once measured properly. The ratio
+   were added to 22 on that reading, which gave 4.44 to 4.48 once measured properly (clock bench
+   at tt, signoff sim). The ratio
    is now the discharge slope between 0.7 and 0.4 V of each held run over the ramp slope at
    code 0, where the ramp and the discharge see the same capacitance, and the copy is back at
    20 units.

@@ -103,7 +103,8 @@ def comp_lo():
     # The wide SAW side moves the trip above VL by about the comparator's own delay
     # times the discharge slope, found by the delay testbench.
     report("comp_lo", "XM3", "pfet_01v8_lvt", 2.75 * pair, 0.5, "SAW side, 2.75 times XM2 for delay compensation")
-    mirror = sized("comp_lo", "XM4/5", "nfet_01v8", 0.5, 15.5, side, "small for a fast first node")
+    # gm/ID 18 lowers the mirror's V_GS, which the pair needs at 1.62 V, ff and 85 C (crossings run)
+    mirror = sized("comp_lo", "XM4/5", "nfet_01v8", 0.5, 18, side, "low V_GS, headroom for the pair at 1.62 V")
     source = units("comp_lo", "XM7", "pfet_01v8_lvt", PB_UNIT, 4e-6, "gain-stage load")
     report("comp_lo", "XM6", "nfet_01v8", 2 * mirror, 0.5,
            "twice XM5, so it outpulls XM7 once the first node passes the mirror level")

@@ -50,7 +50,7 @@ TWIN_UNIT = (0.42, 1.34)
 TWIN_DIODE_UNITS = 4
 NSB_BYPASS = 4e-12
 OXIDE_CAPACITANCE = 8.5e-15  # F/um^2, nfet_01v8
-KICK_SIMULATED = 6.6e-3  # NSB at tt through a discharge, with the drain-gate coupling
+KICK_SIMULATED = 4.6e-3  # NSB step at tt, the probe run of doc/img/discharge_before_after.png
 
 # Boost detector: one short device with the W/L of five units
 DETECTOR = (1.0, 3.9)

@@ -41,7 +41,7 @@ XS3 set_m2 dis_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XS4 set_b EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum logic
 XS5 set_b ready VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum logic
 XS6 set_b dis_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum logic
-Xrun DIS EN ready set_b VSS VSS VDD VDD RUN run_n sky130_fd_sc_hd__dfbbp_1
+Xrun DIS EN ready set_b VSS VSS VDD VDD RUN run_n sky130_fd_sc_hd__dfbbp_1 ; kit flip-flop with set and reset, its smallest drive is ample for run
 
 * HOLD = run nor DIS: SAW at VLH and the charge current diverted while stopped
 XH1 HOLD RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum logic

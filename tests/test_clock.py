@@ -147,6 +147,29 @@ def test_judge_catches_a_restart_that_comes_late_or_a_wrong_code_after_it():
     assert judged([REFERENCES[code] for code in carried_on], carried_on, stops={5: 1e-6})["bad"] > 0
 
 
+def test_judge_catches_a_clock_that_never_restarts_or_stops_by_itself():
+    # stop after the last period and EN back 1 us later, but no CLK edge follows
+    codes = SEQUENCE[:6]
+    lengths = [REFERENCES[code] for code in codes]
+    events, en_high = events_of(lengths)
+    last = events["clk_rise"][-1]
+    events["dis_fall"] = np.append(events["dis_fall"], last + 380e-9)
+    en_high[-1] = False
+    events["en_rise"] = np.array([last + 1.3e-6])
+    result = clock.judge(events, en_high, [False] * len(en_high), codes + [codes[-1]], REFERENCES,
+                         end=last + 3e-6, sequence=sequence)
+    assert [reason for reason, _ in result["problems"]] == ["no restart after EN rose"]
+    # the same discharge with EN high must end in a CLK edge
+    en_high[-1] = True
+    result = clock.judge(events, en_high, [False] * len(en_high), codes + [codes[-1]], REFERENCES,
+                         end=last + 3e-6, sequence=sequence)
+    assert [reason for reason, _ in result["problems"]] == ["no CLK edge after the last discharge"]
+    # and a run that ends inside that discharge judges nothing more
+    result = clock.judge(events, en_high, [False] * len(en_high), codes + [codes[-1]], REFERENCES,
+                         end=last + 350e-9, sequence=sequence)
+    assert result["bad"] == 0
+
+
 def test_judge_catches_a_runt_and_an_unpaired_edge():
     lengths = [REFERENCES[code] for code in SEQUENCE]
     events, en_high = events_of(lengths)

@@ -133,7 +133,8 @@ signoff/dighop.toml simulates these extracted netlists in place of the schematic
 | comp_hi | 18 x 16 um | pair AABBBBAA in W = 1 fingers, dummies at both ends | trip-point noise over the code-0 slope, and the 0.30 mV allocation |
 | comp_lo | 27 x 15 um | pair in 30 fingers of W = 0.5 (8 on VL, 22 on SAW) in common centroid, dummies at both ends | the same |
 
-The wiring on SAW in the drawn bank, about 276 fF at code 3, would have moved the typical trim
+The wiring on SAW in the drawn bank, about 276 fF at code 3 (bank_steps at tt on the extracted
+and on the schematic bank, `signoff sim signoff/dighop_bank.toml bank_steps`), would have moved the typical trim
 code from between 14 and 15 to about 19, so the base quarters shrank from 20.39 um to
 19.14 um (sizing/bank.py gives the allowance). The typical part now trims to code 15.
 
