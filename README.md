@@ -49,8 +49,9 @@ settled. The sequencer is held in reset while run is low.
 
 The bank and both comparators are simulated from their extracted layouts in every bench, and
 vtoi, dac and control from their schematics (transistor netlists with estimated wire loads).
-Every figure below comes from one run, the clean-clone CI run of commit d2b0312 (`.ci/run`,
-which runs `signoff run` on every configuration) at the tt, ss_cold and ff_hot corners. Each
+Every figure below comes from one run, the CI run of commit 63af1b3 in a fresh clone beside
+this one (`.ci/run` with an empty HOME, which runs `signoff run` on every configuration) at the
+tt, ss_cold and ff_hot corners. Each
 gives the worst corner, and the mismatch rows the worst of their samples at tt. Rows not yet
 built stand in `signoff/pending`.
 
@@ -103,20 +104,20 @@ The crossings of the specification's ranges (slow and cold with low passives, fa
 
 ## CI time
 
-The same run took 19.8 minutes on this 8-core machine and 130.4 CPU-minutes in all (129.1 user
-and 1.3 sys, as `times` prints them at the end of `.ci/run`). Each bench's wall minutes, from
+The same run took 19.5 minutes on this 8-core machine and 133.9 CPU-minutes in all (132.6 user
+and 1.3 sys, as `time` printed them). Each bench's wall minutes, from
 its run folders (`tools/bench_times.py`, which CI prints), with many benches sharing the cores:
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| clock (with its eight held references) | 11.1 | 10.6 | 11.5 | |
-| hop | 8.3 | 7.1 | 8.7 | |
-| codes | 2.3 | 2.1 | 2.4 | 22.6 for 10 |
-| trim, at -20 / 27 / 85 C | 2.2 / 2.3 / 2.2 | 2.2 / 2.1 / 0.8 | 0.9 / 0.9 / 0.9 | |
-| jitter | 1.9 | 3.8 | 1.9 | |
-| startup | 3.1 | 2.5 | 4.0 | |
-| current | 3.4 | | | |
-| dac | 0.1 | 0.2 | 0.1 | 2.4 for 20 |
+| clock (with its eight held references) | 12.1 | 11.7 | 12.6 | |
+| hop | 7.8 | 6.6 | 7.5 | |
+| codes | 2.7 | 2.6 | 2.8 | 25.5 for 10 |
+| trim, at -20 / 27 / 85 C | 2.4 / 2.3 / 2.3 | 2.2 / 2.3 / 0.9 | 1.0 / 0.9 / 0.9 | |
+| jitter | 1.8 | 3.7 | 1.7 | |
+| startup | 3.0 | 2.3 | 3.6 | |
+| current | 2.9 | | | |
+| dac | 0.1 | 0.2 | 0.2 | 2.5 for 20 |
 | vtoi_loop, bank_steps, comp_hi_noise, comp_lo_noise | under 0.1 | under 0.1 | under 0.1 | |
 
 ## Drawn core
