@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock crossings clean
+.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock crossings lfsr-stages clean
 
 all: gmid sizing cosim synth layout
 
@@ -48,6 +48,12 @@ $(SEQUENCER)/sequencer_hd.v: rtl/sequencer.sv tools/synth_sequencer.tcl
 $(SEQUENCER)/sequencer_hd.spice: $(SEQUENCER)/sequencer_hd.v tools/hd2spice.py
 	$(PYTHON) tools/hd2spice.py $< --out $@ --name sequencer_hd \
 	    --ports VDD VSS CLK EN FIXED T6 T5 T4 T3 T2 T1 T0
+
+# Sequencer through the stock OpenROAD flow on sky130hd (flow/config.mk), outputs in build/flow;
+# prints the routed design's worst setup and hold slack and its detailed-route violations
+.PHONY: flow
+flow:
+	$(PYTHON) -m dighop.benches.flow --out $(BUILD)/flow
 
 # Drawn cells: GDS in build/gds (never committed), and the datasheet's PNG of each
 # cell in doc/img, committed and regenerated only on request.
@@ -97,6 +103,13 @@ crossings: all
 	    grep -e '^row ' -e 'failed' $$out.log; \
 	done; \
 	exit $$failed
+
+# LFSR stages and code mapping compared with the model, outside CI, from the model bench's
+# parameters at each corner (a signoff run by default); LFSR_RUN names that run in the document
+LFSR_PARAMS ?= $(BUILD)/signoff/dighop/spec/model/{corner}/model_params.txt
+lfsr-stages:
+	@test -n "$(LFSR_RUN)" || { echo "set LFSR_RUN to the name of the run that made $(LFSR_PARAMS)"; false; }
+	$(PYTHON) tools/lfsr_stages.py --params '$(LFSR_PARAMS)' --run "$(LFSR_RUN)"
 
 clean:
 	rm -rf $(BUILD)

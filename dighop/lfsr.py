@@ -3,7 +3,7 @@
 LENGTH = 20
 TAPS = (20, 17)
 SEED = 0x5EED5
-STAGES = (14, 7, 1)
+STAGES = (2, 1, 3)
 FIXED_CODE = 3
 UNITS = 7
 

@@ -6,9 +6,10 @@
 
 module sequencer #(
     parameter logic [20:1] SEED = 20'h5EED5,
-    parameter int BIT2_STAGE = 14,
-    parameter int BIT1_STAGE = 7,
-    parameter int BIT0_STAGE = 1
+    // chosen with the model for the largest spur reduction (doc/lfsr_stages.rst)
+    parameter int BIT2_STAGE = 2,
+    parameter int BIT1_STAGE = 1,
+    parameter int BIT0_STAGE = 3
 ) (
     input  logic       clk,
     input  logic       en,

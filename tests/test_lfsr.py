@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 
 import pytest
@@ -34,11 +33,17 @@ def test_known_first_states():
 
 
 def test_code_stages_and_order():
-    state = 1 << 13
-    assert lfsr.code(state) == 0b100
-    assert lfsr.code(1 << 6) == 0b010
-    assert lfsr.code(1) == 0b001
+    stages = (14, 7, 1)
+    assert lfsr.code(1 << 13, stages) == 0b100
+    assert lfsr.code(1 << 6, stages) == 0b010
+    assert lfsr.code(1, stages) == 0b001
     assert lfsr.code(1, stages=(1, 7, 14)) == 0b100
+
+    # the product's stages: bit 2 from stage 2, bit 1 from stage 1, bit 0 from stage 3
+    assert lfsr.STAGES == (2, 1, 3)
+    assert lfsr.code(0b010) == 0b100
+    assert lfsr.code(0b001) == 0b010
+    assert lfsr.code(0b100) == 0b001
 
 
 def test_thermometer():
@@ -111,7 +116,6 @@ def expected(steps):
     return words
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_rtl_matches_reference(tmp_path):
     steps = [(0, 0, 0)] * 2
     steps += [(1, 0, 0)] * 200

@@ -15,13 +15,14 @@ START_S = 50e-9
 SETTLED = 0.002
 
 
-def deck(header, netlist, root, code, trim_code=16, temp=None, periods=4):
+def deck(header, netlist, root, code, trim_code=16, temp=None, periods=4,
+         slowest_mhz=SLOWEST_CODE3_MHZ):
     """A held-code deck long enough for `periods` whole periods at the slowest corner."""
     if temp is not None:
         header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
         if count != 1:
             raise ValueError(f"the header holds {count} .temp lines, one expected")
-    longest = 2.5 / (SLOWEST_CODE3_MHZ * clock.frequency_mhz(code)) * 1e-6
+    longest = 2.5 / (slowest_mhz * clock.frequency_mhz(code)) * 1e-6
     stop = START_S + (periods + 0.6) * longest
     text = decks.compose(header, netlist, TEMPLATE, root)
     for name, value in (("code", f"{code:d}"), ("trim_code", f"{trim_code:d}")):

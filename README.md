@@ -162,7 +162,8 @@ Sign-off needs these on the PATH or under `PDK_ROOT`:
 | `signoff` | every check and bench (`signoff help`); only a last line of SIGNOFF PASS is signed off |
 | ngspice with XSPICE, d_cosim and `ngspice vlnggen` | the benches and the co-simulated sequencer |
 | Verilator | the sequencer's co-simulation library, built by vlnggen |
-| Icarus Verilog | the sequencer's logic tests |
+| Icarus Verilog | the real-number model, the sequencer's bench and its reset test |
+| OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) | the sequencer's flow on sky130hd (`make flow`) |
 | Yosys with read_slang built in | the sequencer in sky130_fd_sc_hd cells |
 | Python 3 with numpy, matplotlib, pytest and gdstk | measurements, plots, tests and the layout script |
 | sky130A under `PDK_ROOT` (default /opt/pdk) | models, cells and rule decks |
@@ -180,9 +181,12 @@ every configuration, and prints that list.
 | spice/ | One block a file (vtoi, dac, comp_hi, comp_lo, control, bank) and dighop_core |
 | sizing/ | Sizing scripts, one per block, reading the gm/ID tables |
 | rtl/ | The sequencer and its d_cosim wrapper |
+| model/ | The real-number model of the clock around the sequencer, and its free-running testbench |
+| verif/ | The sequencer's self-checking bench and its reset test |
+| flow/ | The sequencer's OpenROAD flow configuration and constraints |
 | benches/ | ngspice testbenches |
 | dighop/ | Measurement code and the benches' post-processing |
 | layout/ | The gdstk scripts of the drawn cells (bank, comp_hi, comp_lo) and the kit's layers |
-| tools/ | gm/ID tables, wire loads, the sequencer's cell netlist, the discharge plot |
+| tools/ | gm/ID tables, wire loads, the sequencer's cell netlist, the discharge plot, the LFSR stage comparison |
 | tests/ | Tests of the measurement code, and the planted faults in tests/faults |
-| doc/ | Design review, design failures, wire-load rule, plots |
+| doc/ | Design review, design failures, wire-load rule, the model, the LFSR stages, plots |
