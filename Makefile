@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock crossings lfsr-stages clean
+.PHONY: all gmid sizing cosim synth layout layout-plots wireloads test signoff clock crossings lfsr-stages datasheet clean
 
 all: gmid sizing cosim synth layout
 
@@ -110,6 +110,11 @@ LFSR_PARAMS ?= $(BUILD)/signoff/dighop/spec/model/{corner}/model_params.txt
 lfsr-stages:
 	@test -n "$(LFSR_RUN)" || { echo "set LFSR_RUN to the name of the run that made $(LFSR_PARAMS)"; false; }
 	$(PYTHON) tools/lfsr_stages.py --params '$(LFSR_PARAMS)' --run "$(LFSR_RUN)"
+
+# Datasheet tables and plots from the last sign-off run (build/signoff), which DATASHEET_RUN names
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the name of the run in build/signoff"; false; }
+	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf $(BUILD)

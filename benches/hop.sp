@@ -3,6 +3,7 @@
 * point holds the clock stopped with its biases settled, and EN rises at 0.1 us.
 
 .include $ROOT/spice/dighop_core.spice
+.csparam stop_time=68e-6
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ Cclk clk 0 0.5p
 
 .control
 save v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 1n 68u
+tran 1n $&stop_time
 set wr_singlescale
 set wr_vecnames
 wrdata hop.txt v(clk) v(dis) v(fixed) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)

@@ -27,10 +27,10 @@ Cclk clk 0 0.5p
 .model seq_cosim d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=400p
 
 .control
-save v(clk) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+save v(clk) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(Vdd)
 tran 1n 43u uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+wrdata startup.txt v(clk) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(Vdd)
 .endc
 .end

@@ -1,7 +1,7 @@
 """Figures of the whole-clock benches: code steps, hop periods, supply current, start-up."""
 import numpy as np
 
-from dighop import clock
+from dighop import clock, waveform
 
 FIXED_CODE = 3
 
@@ -79,3 +79,36 @@ def settle_time(starts, lengths, codes, tolerance=0.02, tail=0.5):
     if first_good is None or not changes:
         return None
     return float(max(starts[first_good], starts[changes[0]]))
+
+
+def transition_times(time, value, vdd, direction, low=0.1, high=0.9):
+    """10-90% times of every whole rising (+1) or falling (-1) edge of a logic waveform."""
+    first, second = (low, high) if direction > 0 else (high, low)
+    if not 0 < low < high < 1:
+        raise ValueError("the edge's levels are shares of VDD between 0 and 1")
+    starts = waveform.crossings(time, value, first * vdd, direction)
+    ends = waveform.crossings(time, value, second * vdd, direction)
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        # the next edge of the same kind must not come first
+        if later.size and not np.any((starts > start) & (starts < later[0])):
+            found.append(later[0] - start)
+    if not found:
+        raise ValueError("no whole edge in the waveform")
+    return np.array(found)
+
+
+def duty_cycles(time, value, vdd):
+    """High time over the period, for each whole period between rising edges at VDD/2."""
+    rises = waveform.crossings(time, value, vdd / 2, +1, hysteresis=0.2 * vdd)
+    falls = waveform.crossings(time, value, vdd / 2, -1, hysteresis=0.2 * vdd)
+    duties = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the period from {start:.4g} s")
+        duties.append((inside[0] - start) / (end - start))
+    if not duties:
+        raise ValueError("no whole period in the waveform")
+    return np.array(duties)

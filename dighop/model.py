@@ -4,7 +4,7 @@ import subprocess
 
 import numpy as np
 
-from dighop import waveform
+from dighop import measure, waveform
 
 CODES = 8
 MODEL_SOURCES = ("model/model_tb.sv", "model/dighop_model.sv", "rtl/sequencer.sv")
@@ -31,14 +31,7 @@ def window(time, voltage, low, high, direction, after=0.0):
 
 def charge(time, current, start, stop):
     """Integral of a current from start to stop, with both ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"the interval {start:.4g} to {stop:.4g} s is not inside the run")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+    return measure.mean_over(time, current, start, stop) * (stop - start)
 
 
 def two_slopes(charge_fast, slope_fast, charge_slow, slope_slow, span):

@@ -151,3 +151,17 @@ One short period in a held run
    0.25% against the 0.2% that a reference must agree within. The same deck with the time step
    capped at 0.5 ns in place of 1 ns gave every period within 0.005%, so the held runs now use
    0.5 ns.
+
+Model bench's parameter file in Icarus
+   The model first read its parameter file into a string and picked each value with a case
+   statement on it. Icarus 13 compiled that and then stopped at run time with a width
+   mismatch on the string compare. The name is now read into a 128-bit vector and compared
+   with an if chain.
+
+CI over its CPU budget
+   The clean-clone CI run of 72fc24f (model bench, its fault and the flow added) passed, but
+   took 199.4 CPU-minutes against the budget of 180. signoff runs several command benches at
+   once and each started all of its decks at once, up to nine, so the eight cores ran many
+   more ngspice runs than they had. The command benches now take a slot, one a core, for each
+   run, and the hop bench sizes its run from its held code-7 period in place of 68 us at
+   every corner.

@@ -48,6 +48,12 @@ N                      The same cycles. While DIS is high the source delivers C 
 d_lo can come out negative (ff_hot): comp_lo's offset makes it trip a little above VL, and
 the model's undershoot is then negative as well.
 
+The discharge is measured with every unit on, so that no charge is shared when DIS rises. A
+bank whose units do not follow their T lines breaks that assumption. With the planted fault
+that drives every unit's gate from DIS (tests/faults/bank_unit_gate_on_dis.patch), the model at
+tt read 411 ns at every code against 398 ns from the transistors (3.2%), beside a spur
+reduction of 0 dB (signoff sim of the model bench at tt on a patched copy).
+
 A ramp that starts from a stop starts at VL itself (control holds SAW there), so the first
 period after a start is shorter by u C_on / I_ch than the settled ones.
 
@@ -61,4 +67,4 @@ edges, 3.6 V for one third of each period from its rising edge, filters it by 2.
 10 µF, and takes the peak in a 9 kHz resolution bandwidth between 0.6 and 1.4 times the
 fixed-mode frequency. The spur reduction is the fixed-mode peak less the hopping peak.
 
-The LFSR stages that give the code were chosen with this model (doc/lfsr_stages.rst).
+The LFSR stages that give the code were chosen with this model (see LFSR stages and code mapping).

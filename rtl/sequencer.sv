@@ -6,7 +6,7 @@
 
 module sequencer #(
     parameter logic [20:1] SEED = 20'h5EED5,
-    // chosen with the model for the largest spur reduction (doc/lfsr_stages.rst)
+    // chosen with the model for the largest spur reduction
     parameter int BIT2_STAGE = 2,
     parameter int BIT1_STAGE = 1,
     parameter int BIT0_STAGE = 3

@@ -83,3 +83,37 @@ def test_settle_time_without_hops_or_settling():
     assert measure.settle_time(starts, drifting, [3, 7] * 5) is None
     with pytest.raises(ValueError):
         measure.settle_time(starts[:2], lengths[:2], [3, 3])
+
+
+def trapezoid(rise, fall, high, period, cycles=4, vdd=1.8, step=0.01e-9):
+    """Clock with linear edges: rising over `rise`, high for `high` at mid-swing, falling over `fall`."""
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - rise / 2 - high + fall / 2) / fall, 0, 1)
+    return time, vdd * (up - down)
+
+
+def test_transition_times_tell_rise_from_fall():
+    time, value = trapezoid(1e-9, 2e-9, 100e-9, 300e-9)
+    rises = measure.transition_times(time, value, 1.8, +1)
+    falls = measure.transition_times(time, value, 1.8, -1)
+    assert rises == pytest.approx(0.8e-9, abs=0.02e-9)
+    assert falls == pytest.approx(1.6e-9, abs=0.02e-9)
+    time, value = trapezoid(2e-9, 1e-9, 100e-9, 300e-9)
+    assert measure.transition_times(time, value, 1.8, +1) == pytest.approx(1.6e-9, abs=0.02e-9)
+
+
+def test_duty_cycle_of_a_known_clock():
+    time, value = trapezoid(1e-9, 1e-9, 100e-9, 300e-9)
+    assert measure.duty_cycles(time, value, 1.8) == pytest.approx(1 / 3, abs=1e-3)
+    time, value = trapezoid(1e-9, 1e-9, 200e-9, 300e-9)
+    assert measure.duty_cycles(time, value, 1.8) == pytest.approx(2 / 3, abs=1e-3)
+
+
+def test_edges_of_a_flat_line_fail():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        measure.transition_times(time, np.zeros(101), 1.8, +1)
+    with pytest.raises(ValueError):
+        measure.duty_cycles(time, np.zeros(101), 1.8)

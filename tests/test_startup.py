@@ -33,8 +33,11 @@ def write_run(folder, lengths, codes, again=None, gap=2e-6):
                 bits[k, time >= start - 10e-9] = bit * VDD
     for low, high in en_low[:len(segments) - 1] or [en_low[0]]:
         en[(time >= low) & (time < high)] = 0
-    columns = [time, clk, VDD - clk, en, np.zeros_like(time)] + list(bits)
+    # supply current: 30 uA running, 12 uA stopped (ngspice's sign, into the source)
+    supply = np.where(en > VDD / 2, -30e-6, -12e-6)
+    columns = [time, clk, VDD - clk, en, np.zeros_like(time)] + list(bits) + [supply]
     names = ["time", "v(clk)", "v(dis)", "v(en)", "v(fixed)"] + [f"v(t{k})" for k in range(7)]
+    names.append("i(Vdd)")
     with open(folder / "startup.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in np.array(columns).T:
@@ -42,12 +45,16 @@ def write_run(folder, lengths, codes, again=None, gap=2e-6):
     return [starts for starts, _, _ in pieces]
 
 
-def run(tmp_path, monkeypatch, capsys):
+def figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     startup.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return float(figures["settle_us"])
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def run(tmp_path, monkeypatch, capsys):
+    return figures(tmp_path, monkeypatch, capsys)["settle_us"]
 
 
 HOPS = [6, 1, 4, 0, 7, 2, 5, 3, 6, 1, 4, 0, 7, 2, 5, 3]
@@ -102,3 +109,21 @@ def test_run_without_a_restart_fails(tmp_path, monkeypatch, capsys):
 def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(FileNotFoundError):
         run(tmp_path, monkeypatch, capsys)
+
+
+def test_first_edges_and_stopped_current(tmp_path, monkeypatch, capsys):
+    starts = write_run(tmp_path, CLEAN[0], CLEAN[1], again=CLEAN, gap=3e-6)
+    found = figures(tmp_path, monkeypatch, capsys)
+    assert found["power_on_first_clk_us"] == pytest.approx(1.0, abs=1e-3)
+    assert found["en_to_first_clk_ns"] == pytest.approx(10.0, abs=1.0)
+    assert found["stopped_supply_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert starts[1][0] > starts[0][-1] + 3e-6
+
+
+def test_a_run_without_the_supply_current_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, CLEAN[0], CLEAN[1], again=CLEAN)
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(SystemExit):
+        figures(tmp_path, monkeypatch, capsys)

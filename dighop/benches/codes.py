@@ -11,10 +11,17 @@ def main():
     vdd = float(environment["SIGNOFF_VDD"])
     try:
         folders = held.run_codes(environment, range(8))
-        periods = []
+        periods, rises, falls, duties = [], [], [], {}
         for code, folder in sorted(folders.items()):
-            _, lengths = held.periods(os.path.join(folder, "held.txt"), vdd, code)
+            path = os.path.join(folder, "held.txt")
+            _, lengths = held.periods(path, vdd, code)
             periods.append(held.reference(lengths))
+
+            # CLK into its 0.5 pF: edges and duty of the settled periods
+            data = waveform.load(path)
+            rises.append(measure.transition_times(data["time"], data["v(clk)"], vdd, +1).max())
+            falls.append(measure.transition_times(data["time"], data["v(clk)"], vdd, -1).max())
+            duties[code] = measure.duty_cycles(data["time"], data["v(clk)"], vdd)[-3:].mean()
     except (RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
         sys.exit(f"codes: {error}")
     for code, period in enumerate(periods):
@@ -24,6 +31,11 @@ def main():
         waveform.emit(f"step_ratio_code{code}", ratio)
     waveform.emit("step_ratio_min", ratios.min())
     waveform.emit("step_ratio_max", ratios.max())
+    waveform.emit("clk_rise_ns", max(rises) * 1e9)
+    waveform.emit("clk_fall_ns", max(falls) * 1e9)
+    waveform.emit("clk_duty_code3", duties[3])
+    waveform.emit("clk_duty_min", min(duties.values()))
+    waveform.emit("clk_duty_max", max(duties.values()))
 
 
 if __name__ == "__main__":

@@ -133,12 +133,13 @@ def main():
         measured = trim_bench.measure("untrimmed_27C", trim.DEFAULT_CODE, TRIM_TEMP, environment)
         trim_code, clipped = trim.code_for(measured)
 
-        # transistors at the eight codes, started first, as they take longest
+        # transistors at the eight codes, queued first, as they take longest
+        runs = decks.Runs()
         references = {}
         for code in range(clock.CODES):
-            path = os.path.join(folder, f"held_code{code}")
-            references[code] = (path, decks.start(path, held.deck(
-                header, netlist, root, code, trim_code, slowest_mhz=TRIMMED_SLOWEST_MHZ)))
+            references[code] = os.path.join(folder, f"held_code{code}")
+            runs.submit(references[code], held.deck(
+                header, netlist, root, code, trim_code, slowest_mhz=TRIMMED_SLOWEST_MHZ))
 
         # bank alone, and the open SAW node at the trim code
         points, stop = sweep_points()
@@ -149,7 +150,9 @@ def main():
                 ((r"Vsaw saw 0 pwl(0 0.25)", pwl(points)),
                  (".csparam stop_time=1.3e-6", f".csparam stop_time={stop:.6g}"))),
         }
-        decks.run_all(blocks)
+        for path, text in blocks.items():
+            runs.submit(path, text, first=True)
+        runs.wait(blocks)
         bank = bank_capacitances(os.path.join(folder, "bank", "bank.txt"))
         sweep = sweep_figures(os.path.join(folder, "sweep", "saw.txt"), vdd)
         load = sweep["capacitance"] - bank[0]
@@ -161,10 +164,12 @@ def main():
         slopes = [current / c_on[3]] * WARM_CYCLES + [current / c_on[code] for code in codes]
         points, stop = cycle_points(slopes, 4 * current / c_on[0], sweep["vl"] - OVERDRIVE,
                                     sweep["vh"] + OVERDRIVE)
-        decks.run_all({os.path.join(folder, "trips"): compose(
+        trips = os.path.join(folder, "trips")
+        runs.submit(trips, compose(
             header, netlist, SAW_TEMPLATE, root, trim_code,
             ((r"Vsaw saw 0 pwl(0 0.25)", pwl(points)),
-             (".csparam stop_time=1.3e-6", f".csparam stop_time={stop:.6g}")))})
+             (".csparam stop_time=1.3e-6", f".csparam stop_time={stop:.6g}"))), first=True)
+        runs.wait([trips])
         d_hi, d_lo, sink, d_lo_spread = cycle_figures(
             os.path.join(folder, "trips", "saw.txt"), vdd, sweep["vh"], sweep["vl"], c_on[0], codes)
 
@@ -183,15 +188,9 @@ def main():
         spur = spectrum.reduction_db(fixed_edges, hop_edges)
 
         # transistors, settled periods of each code
-        failed = []
-        for code, (path, (process, log)) in references.items():
-            if process.wait() != 0:
-                failed.append(path)
-            log.close()
-        if failed:
-            raise RuntimeError("ngspice failed in " + ", ".join(failed))
+        runs.wait(references.values())
         transistors = {}
-        for code, (path, _) in references.items():
+        for code, path in references.items():
             _, lengths = held.periods(os.path.join(path, "held.txt"), vdd, code, trim_code)
             transistors[code] = held.reference(lengths)
         means = model.code_means(hop_edges, hop_codes)

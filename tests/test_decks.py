@@ -1,0 +1,75 @@
+import os
+import stat
+
+import pytest
+
+from dighop.benches import decks
+
+# stand-in for ngspice: notes when it starts and ends, and fails when the deck says so
+FAKE = """#!/usr/bin/env python3
+import os, sys, time
+log = os.environ["FAKE_LOG"]
+with open(log, "a") as handle:
+    handle.write(f"start {os.getcwd()} {time.time()}\\n")
+time.sleep(0.3)
+with open(log, "a") as handle:
+    handle.write(f"end {os.getcwd()} {time.time()}\\n")
+sys.exit(1 if "fail" in open("run.sp").read() else 0)
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_LOG", str(tmp_path / "log.txt"))
+    monkeypatch.setattr(decks, "SLOT_FOLDER", str(tmp_path / "slots"))
+    monkeypatch.setattr(decks, "SLOTS", 2)
+    monkeypatch.setattr(decks, "POLL_S", 0.02)
+    return tmp_path / "log.txt"
+
+
+def most_at_once(log):
+    events = []
+    for line in log.read_text().splitlines():
+        kind, _, moment = line.split()
+        events.append((float(moment), 1 if kind == "start" else -1))
+    level = peak = 0
+    for _, change in sorted(events):
+        level += change
+        peak = max(peak, level)
+    return peak, sum(1 for _, change in events if change > 0)
+
+
+def test_runs_never_exceed_the_slots(tmp_path, fake_ngspice):
+    decks.run_all({str(tmp_path / f"run{k}"): "* deck\n" for k in range(5)})
+    assert most_at_once(fake_ngspice) == (2, 5)
+
+
+def test_a_failed_run_fails_the_wait(tmp_path, fake_ngspice):
+    with pytest.raises(RuntimeError, match="run1"):
+        decks.run_all({str(tmp_path / "run0"): "* deck\n", str(tmp_path / "run1"): "* fail\n"})
+
+
+def test_waiting_on_a_run_never_submitted_fails(tmp_path, fake_ngspice):
+    runs = decks.Runs()
+    runs.submit(str(tmp_path / "run0"), "* deck\n")
+    with pytest.raises(ValueError):
+        runs.wait([str(tmp_path / "other")])
+
+
+def test_first_goes_ahead_of_the_queue(tmp_path, fake_ngspice, monkeypatch):
+    # one slot, so the order of the starts is the order of the queue
+    monkeypatch.setattr(decks, "SLOTS", 1)
+    runs = decks.Runs()
+    for k in range(3):
+        runs.submit(str(tmp_path / f"late{k}"), "* deck\n")
+    runs.submit(str(tmp_path / "urgent"), "* deck\n", first=True)
+    runs.wait([str(tmp_path / "urgent")])
+    starts = [line.split()[1] for line in fake_ngspice.read_text().splitlines()
+              if line.startswith("start")]
+    assert starts[0].endswith("urgent")

@@ -139,6 +139,26 @@ and on the schematic bank, `signoff sim signoff/dighop_bank.toml bank_steps`), w
 code from between 14 and 15 to about 19, so the base quarters shrank from 20.39 um to
 19.14 um (sizing/bank.py gives the allowance). The typical part now trims to code 15.
 
+## Model and sequencer
+
+The real-number model (model/dighop_model.sv, run in Icarus) is the clock's period equation,
+T = C_on ΔV (1 + 1/N) / I_ch + t_H + t_u, around the sequencer's own RTL, and gives CLK as a
+stream of real-timed edges. Its bench measures every parameter at the corner from block runs
+(the extracted bank at each code, and the blocks around SAW with SAW driven by a source for
+the charge current, the node's load, the trip delays and the net discharge), trims at 27 C by
+the product's procedure, and then runs the model for 40,000 periods in fixed and in hopping
+mode. The spur at the converter's output comes from dighop/spectrum.py, and the model is
+compared with the whole clock held at each code. doc/model.rst describes the model, and
+doc/lfsr_stages.rst the comparison that chose the LFSR stages (adjacent stages 2, 1 and 3,
+about 1.7 dB better than spread ones).
+
+The sequencer has a self-checking testbench around the model (verif/sequencer_bench.sv,
+2,181 cycles against the bench's own reference, with FIXED and EN toggled at random cycles,
+starts from all zeros and all ones and the first 128 codes), a reset test in Icarus on the RTL
+and on the gate netlist (verif/sequencer_reset.sv), and the stock OpenROAD flow on sky130hd
+(flow/, `make flow`) at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5% derate,
+a 180 ns clock and t due 26 ns after the rising edge of DIS.
+
 ## Use
 
 The whole clock at the typical corner, untrimmed at TRIM = 16, with every period, its code
