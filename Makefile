@@ -73,7 +73,8 @@ clock: all
 	signoff sim signoff/dighop.toml clock --corner tt
 	$(PYTHON) -m dighop.periods $(BUILD)/signoff/dighop.sim.clock/spec/clock/tt --png $(BUILD)/clock_periods.png
 
-test:
+# The reset test's real run needs the sequencer's gate netlist
+test: $(SEQUENCER)/sequencer_hd.v
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

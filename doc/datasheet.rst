@@ -7,7 +7,8 @@ from VL to VH, a comparator at VH sets a latch, and the DAC's NMOS twin then dis
 bank at four times the charge current until a comparator at VL resets it. CLK rises at the
 start of every ramp. After one trim at 27 C the clock runs at 2.5 MHz in fixed mode. In
 hopping mode a 20-stage LFSR picks one of eight codes for every period, 2.125 to 3.000 MHz in
-125 kHz steps, which spreads the converter's spur by about 18 dB. A code reaches the bank only
+125 kHz steps, which lowers the converter's spur by 18.2 to 18.5 dB (the model at the three
+corners, in the run that the tables below name). A code reaches the bank only
 at the bottom of a discharge, where every unit sits at the ramp's voltage, so each period is a
 whole period of one code and a hop moves no charge.
 
@@ -72,9 +73,11 @@ transient, so the jitter bench takes each comparator's output noise at its trip 
 gain and divides by the slope of the trimmed ramp at code 0. Noise below 100 kHz belongs to a
 phase-noise budget, which is not built yet.
 
-The supply current while stopped is the analog blocks' own, because the startup bench
-co-simulates the sequencer, which then draws nothing. The current bench's whole clock with
-the sequencer as kit cells draws 47 uA while hopping.
+EN low stops the clock but leaves the biases, the comparators and the DAC on (the DAC's
+current goes to a dump), so the supply current while stopped is close to the running one.
+That figure is the analog blocks' own, because the startup bench co-simulates the sequencer,
+which then draws nothing. The current bench's whole clock, with the sequencer as kit cells,
+draws 47.4 uA while hopping at tt.
 
 .. include:: datasheet_figures.rst
 

@@ -45,3 +45,11 @@ def test_every_row_needs_a_figure(tmp_path):
         (folder / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         datasheet.row_table(str(tmp_path))
+
+
+def test_status_over_every_figure():
+    found = records(("tt", 140), ("ff_hot", 238))
+    assert datasheet.status({"max": 300}, found) == "met"
+    assert datasheet.status({"max": 150, "stretch": True}, found) == "missed (stretch)"
+    assert datasheet.status({"min": 200}, found) == "missed"
+    assert datasheet.status({}, found) == "reported"

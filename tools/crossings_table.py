@@ -25,17 +25,22 @@ TRIM_CORNERS = ("ss_cold_low", "ff_hot_low_vdd", "poly_high_nd_low", "poly_low_n
 REFERENCES = ("tt", "ss_cold", "ff_hot")
 
 
+# configurations whose rows the runs judge: the crossings' own, and comp_lo's for its reference
+CONFIGS = ("crossings/dighop_crossings.toml", "signoff/dighop_comp_lo.toml")
+
+
 def limits():
-    """Every row's limits, from the crossings' configuration and the files it includes."""
+    """Every row's limits, from the configurations and the files they include."""
     found = {}
-    with open(os.path.join(ROOT, "crossings", "dighop_crossings.toml"), "rb") as handle:
-        config = tomllib.load(handle)
-    for included in [config.get("include")] if config.get("include") else []:
-        with open(os.path.join(ROOT, included), "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                found[row["name"]] = row
-    for row in config.get("spec", []):
-        found[row["name"]] = row
+    for path in CONFIGS:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            config = tomllib.load(handle)
+        rows = config.get("spec", [])
+        if config.get("include"):
+            with open(os.path.join(ROOT, config["include"]), "rb") as handle:
+                rows = tomllib.load(handle).get("spec", []) + rows
+        for row in rows:
+            found.setdefault(row["name"], row)
     return found
 
 
@@ -69,7 +74,9 @@ def limit_text(row):
 
 def verdict(row, value):
     low, high = row.get("min", -math.inf), row.get("max", math.inf)
-    return "met" if low <= value <= high else "**missed**"
+    if low <= value <= high:
+        return "met"
+    return "missed (stretch)" if row.get("stretch") else "**missed**"
 
 
 def list_table(header, lines):

@@ -94,7 +94,7 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{float(value):.4g}"
+    return f"{float(value):.5g}"
 
 
 def corner_text(records, corner):
@@ -132,11 +132,21 @@ def row_table(run):
             records = values.get(row["name"], [])
             if not records:
                 raise ValueError(f"{config}: row {row['name']} has no figure in the run")
-            about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
-            lines.append([about, limit_text(row), row.get("unit", "")]
+            lines.append([row.get("about", row["name"]), limit_text(row), row.get("unit", "")]
                          + [corner_text(records, corner) for corner in CORNERS]
-                         + [samples_text(records), SOURCES.get(bench, CORE)])
-    return rst_table(["Row", "Limit", "Unit"] + list(CORNERS) + ["Mismatch at tt", "From"], lines)
+                         + [samples_text(records), status(row, records), SOURCES.get(bench, CORE)])
+    return rst_table(["Row", "Limit", "Unit"] + list(CORNERS) + ["Mismatch at tt", "Status", "From"],
+                     lines)
+
+
+def status(row, records):
+    """met or missed over every figure of the row; a stretch row says so."""
+    if "min" not in row and "max" not in row:
+        return "reported"
+    values = [float(record["value"]) for record in records]
+    inside = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+                 for value in values)
+    return ("met" if inside else "missed") + (" (stretch)" if row.get("stretch") else "")
 
 
 def extra_table(run):
@@ -215,7 +225,7 @@ def plot_trimmed(run, out):
     axes.axhspan(2.375, 2.625, color="green", alpha=0.08)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("fixed-mode frequency (MHz)")
-    axes.set_title("Trimmed at 27 C")
+    axes.set_title("Trimmed at 27 C, measured at -20, 27 and 85 C")
     axes.legend()
     return save(fig, "datasheet_trimmed_frequency.png", out)
 

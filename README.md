@@ -49,11 +49,10 @@ settled. The sequencer is held in reset while run is low.
 
 The bank and both comparators are simulated from their extracted layouts in every bench, and
 vtoi, dac and control from their schematics (transistor netlists with estimated wire loads).
-Every figure below comes from one run, the CI run of commit 63af1b3 in a fresh clone beside
+Every figure below comes from one run, the CI run of commit 3ec5eca in a fresh clone beside
 this one (`.ci/run` with an empty HOME, which runs `signoff run` on every configuration) at the
-tt, ss_cold and ff_hot corners. Each
-gives the worst corner, and the mismatch rows the worst of their samples at tt. Rows not yet
-built stand in `signoff/pending`.
+tt, ss_cold and ff_hot corners. Each gives the worst corner, and the mismatch rows the worst
+of their samples at tt. doc/datasheet.rst gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
@@ -68,13 +67,19 @@ built stand in `signoff/pending`.
 | Smallest trim step, 20 mismatch samples | at least 0% | 1.834% | tt | schematic |
 | Period step against nominal | 0.6 to 1.4 | 1.103 to 1.240 | tt, ff_hot | extracted core |
 | Period step, 10 mismatch samples | 0.6 to 1.4 | 1.098 to 1.213 | tt | extracted core |
-| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.99975 | ss_cold | extracted core |
+| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.9999 | ff_hot | extracted core |
 | Codes visited in 128 hops | 8 | 8 | every corner | extracted core |
 | RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 237.9 ps | ff_hot | extracted core |
-| Supply current, 1.8 V, 27 C | at most 60 uA | 47.0 uA | tt | extracted core |
+| Supply current, 1.8 V, 27 C | at most 60 uA | 47.4 uA | tt | extracted core |
+| Spur reduction, 9 kHz RBW at the converter's output | at least 14 dB (stretch 17 dB) | 18.21 dB | ss_cold | model |
+| Model's per-code mean period against the transistors | at most 2% | 1.35% | ss_cold | model against extracted core |
+| Sequencer bench failures, cycles checked | 0, at least 2,000 | 0, 2,181 | | RTL in the model |
+| Sequencer outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
+| Sequencer setup and hold slack, 5% derate | at least 0 ns | 23.72 ns, 0.225 ns | ss_n40C_1v60, ff_n40C_1v95 | routed layout |
+| Sequencer detailed-route violations | 0 | 0 | | routed layout |
 | V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot | schematic |
 | V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold | schematic |
-| Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 21.7 us | ss_cold | extracted core |
+| Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 24.5 us | ss_cold | extracted core |
 | Bank: worst capacitance step against its nominal share | at most 40% | 28.3% | ff_hot | extracted bank |
 | comp_hi: trip-point noise over the code-0 slope | at most 300 ps | 126.1 ps | ff_hot | extracted comp_hi |
 | comp_lo: trip-point noise over the code-0 slope | at most 300 ps | 123.0 ps | ff_hot | extracted comp_lo |
@@ -85,8 +90,8 @@ built stand in `signoff/pending`.
 The trim codes on the extracted core are 2 at ff_hot, 15 at tt and 31 at ss_cold (unclipped),
 so the slow corner sits at the top of the DAC's range. The first period after a start or
 restart is within 1.2% of its code's held period. The jitter stretch goal of 150 ps is missed
-at every corner (154.3 to 237.9 ps). The spur reduction, the model's agreement with the
-transistors and the sequencer's logic bench, reset test and flow are not built yet.
+at every corner (154.3 to 237.9 ps), and the spur's stretch goal of 17 dB is met at every
+corner (18.21 to 18.50 dB).
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the bench trims the part at 27 C, takes each comparator's output
@@ -96,7 +101,8 @@ through the comparator's gain, and divides by the ramp's slope at code 0. Noise 
 
 Two blocks draw more than the plan's budget table gave them: the DAC about 21 uA at code 16
 (its gate-bus feed alone is 9.8 uA) and comp_hi about 10 uA. The whole clock, sequencer
-included, stays at 47 uA.
+included, stays at 47.4 uA. EN low stops the clock but not the biases, so the clock draws
+46.1 uA while stopped at tt (startup bench, the analog blocks alone).
 
 The crossings of the specification's ranges (slow and cold with low passives, fast and hot at
 1.62 V with high passives, and the ladder's poly and n-diffusion at opposite limits) are run by
@@ -104,21 +110,27 @@ The crossings of the specification's ranges (slow and cold with low passives, fa
 
 ## CI time
 
-The same run took 19.5 minutes on this 8-core machine and 133.9 CPU-minutes in all (132.6 user
-and 1.3 sys, as `time` printed them). Each bench's wall minutes, from
-its run folders (`tools/bench_times.py`, which CI prints), with many benches sharing the cores:
+The same run took 20.3 minutes on this 8-core machine and 136.7 CPU-minutes in all (134.9 user
+and 1.8 sys, as `time` printed them). The command benches run at most one ngspice run a core
+between them (dighop/benches/decks.py). The run before that change (72fc24f) took 199.4
+CPU-minutes. Each bench's wall minutes, from its run folders (`tools/bench_times.py`, which CI
+prints), with many benches sharing the cores:
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| clock (with its eight held references) | 12.1 | 11.7 | 12.6 | |
-| hop | 7.8 | 6.6 | 7.5 | |
-| codes | 2.7 | 2.6 | 2.8 | 25.5 for 10 |
-| trim, at -20 / 27 / 85 C | 2.4 / 2.3 / 2.3 | 2.2 / 2.3 / 0.9 | 1.0 / 0.9 / 0.9 | |
-| jitter | 1.8 | 3.7 | 1.7 | |
-| startup | 3.0 | 2.3 | 3.6 | |
-| current | 2.9 | | | |
-| dac | 0.1 | 0.2 | 0.2 | 2.5 for 20 |
-| vtoi_loop, bank_steps, comp_hi_noise, comp_lo_noise | under 0.1 | under 0.1 | under 0.1 | |
+| clock (with its eight held references) | 4.9 | 4.9 | 5.6 | |
+| hop | 6.3 | 7.3 | 5.8 | |
+| codes | 2.4 | 4.0 | 2.7 | 23.9 for 10 |
+| model (trim, block runs, eight held runs, the model) | 2.9 | 2.6 | 3.3 | |
+| trim, at -20 / 27 / 85 C | 1.4 / 2.1 / 1.7 | 1.5 / 0.8 / 1.5 | 1.1 / 3.3 / 2.4 | |
+| jitter | 2.5 | 4.4 | 2.2 | |
+| startup | 3.7 | 2.6 | 3.8 | |
+| current | 4.2 | | | |
+| dac | 0.1 | 0.2 | 0.1 | 3.0 for 20 |
+| flow | 1.3 | | | |
+| logic, reset, vtoi_loop, bank_steps, comp_hi_noise, comp_lo_noise | under 0.1 | under 0.1 | under 0.1 | |
+
+The faults took 94 s, the bank's planted fault rerunning the model bench at every corner.
 
 ## Drawn core
 
@@ -167,9 +179,18 @@ line with each code's frequency (about 4 minutes on 8 cores):
 
     make clock
 
-The tests of the measurement code (about 15 s, and they need no build):
+The tests of the measurement code and the logic (about 20 s, after Yosys has made the
+sequencer's gate netlist for the reset test):
 
     make test
+
+The real-number model's LFSR comparison, outside CI, from a sign-off run's model parameters
+(doc/lfsr_stages.rst), the datasheet's tables and plots from the last sign-off run
+(doc/datasheet.rst), and the sequencer's OpenROAD flow into build/flow:
+
+    make lfsr-stages LFSR_RUN="the run's name"
+    make datasheet DATASHEET_RUN="the run's name"
+    make flow
 
 The drawn cells, as GDS in build/gds (`make layout-plots` redraws the PNGs in doc/img):
 
