@@ -77,7 +77,7 @@ EN low stops the clock but leaves the biases, the comparators and the DAC on (th
 current goes to a dump), so the supply current while stopped is close to the running one.
 That figure is the analog blocks' own, because the startup bench co-simulates the sequencer,
 which then draws nothing. The current bench's whole clock, with the sequencer as kit cells,
-draws 47.4 uA while hopping at tt.
+draws 47.4 uA while hopping at tt, in the same run.
 
 .. include:: datasheet_figures.rst
 

@@ -126,8 +126,9 @@ We had expected spread stages to win, because their codes come closest to indepe
 The model says otherwise. With adjacent stages each code follows from the last by a shift
 (from code c the next is 2c or 2c + 1, modulo 8, for stages 3 2 1), so successive periods are
 correlated, and the model finds that this spreads the fundamental by about 1.7 dB more than
-the spread stages do. A single record scatters by about 0.3 dB, which is the size of the
-differences among the adjacent mappings.
+the spread stages do. The differences among the adjacent mappings, about 0.3 dB, are of the
+size that the DIGHOP architecture (Budgets, spur reduction) gives for the scatter of one
+40,000-period record.
 """)
     print(f"best: {best[0]} {best[1]} worst {best[3]:.2f} dB")
 
