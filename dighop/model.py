@@ -4,7 +4,7 @@ import subprocess
 
 import numpy as np
 
-from dighop import measure, waveform
+from dighop import measure, spectrum, waveform
 
 CODES = 8
 MODEL_SOURCES = ("model/model_tb.sv", "model/dighop_model.sv", "rtl/sequencer.sv")
@@ -117,7 +117,9 @@ def run_model(image, folder, parameters, periods, fixed, name):
     output = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in output.upper() or "ERROR" in output.upper():
         raise RuntimeError(f"model run {name} failed: {output.strip()[-400:]}")
-    edges = read_column(edges_path, float) * 1e-9
+    if not os.path.exists(edges_path):
+        raise FileNotFoundError(f"{edges_path}: the model wrote nothing")
+    edges = spectrum.read_edges(edges_path)
     codes = read_column(codes_path, int)
     if edges.size != periods + 1 or codes.size != periods:
         raise ValueError(f"model run {name}: {edges.size} edges and {codes.size} codes "

@@ -18,7 +18,8 @@ export POST_FINAL_REPORT_TCL = $(DIGHOP_ROOT)/flow/corner_slack.tcl
 # Two library corners bound the supply (1.62 to 1.98 V) and -20 to 85 C. The kit has no Liberty
 # at 1.62 V or 1.98 V, so the nearest voltages outside the range are taken, and -40 C at both:
 # at 1.60 V the registers' clock-to-output is slower cold than at 100 C, and at 1.95 V both
-# registers and gates are fastest cold. The routed design timed with all four files gave
+# registers and gates are fastest cold. The routed design of `make flow`, timed in a separate
+# OpenSTA session with each of the four files while these were chosen, gave
 # setup 23.70 ns at ss_n40C_1v60 against 23.97 at ss_100C_1v60, and hold 0.218 ns at
 # ff_n40C_1v95 against 0.229 at ff_100C_1v95.
 PDK_ROOT ?= /opt/pdk

@@ -34,8 +34,8 @@ set_input_delay -clock clk -min 0.0 [get_ports fixed]
 # the next rising edge, which in this clock's frame is the DIS-high time after the last one:
 # that times the release's recovery and removal.
 # OpenSTA leaves reset-to-output arcs untimed by default, and a flow stage's written SDC keeps
-# no Tcl variable, so the flow does not time the assertion into t. The routed design timed
-# with sta_preset_clear_arcs_enabled set gave t settled 7.03 ns after the edge (26 ns allowed)
+# no Tcl variable, so the flow does not time the assertion into t. The routed design of
+# `make flow`, timed once in a separate OpenSTA session with sta_preset_clear_arcs_enabled set, gave t settled 7.03 ns after the edge (26 ns allowed)
 # and 0.18 ns of hold on the paths from the reset through the registers.
 set_input_delay -clock clk -fall -max 5.0 [get_ports en]
 set_input_delay -clock clk -fall -min 0.0 [get_ports en]

@@ -88,3 +88,13 @@ def test_run_all_fails_on_a_library_that_did_not_load(tmp_path):
             ".control\nop\n.endc\n.end\n")
     with pytest.raises(RuntimeError, match="shared library|failed to load"):
         decks.run_all({str(tmp_path / "lost"): deck})
+
+
+def test_hop_run_length_scales_with_the_code7_period():
+    from dighop import clock
+    short, long = hop.stop_time(240e-9), hop.stop_time(480e-9)
+    assert long - hop.EN_RISE_S == pytest.approx(2 * (short - hop.EN_RISE_S))
+    # every period at its nominal length from the code-7 period, plus the margin
+    codes = [lfsr.FIXED_CODE] + lfsr.codes(hop.HOPS + 1)
+    nominal = sum(300e-9 * clock.frequency_mhz(7) / clock.frequency_mhz(code) for code in codes)
+    assert hop.stop_time(300e-9) == pytest.approx(hop.EN_RISE_S + hop.LENGTH_MARGIN * nominal)

@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from dighop import model
+from dighop import model, waveform
 from dighop.benches import model as model_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -180,3 +180,77 @@ def test_trip_cycles_keep_their_slopes():
     falling = [(v2 - v1) / (t2 - t1) for (t1, v1), (t2, v2) in zip(points, points[1:]) if v2 < v1]
     assert rising == [pytest.approx(2e6), pytest.approx(1e6)]
     assert falling == [pytest.approx(-8e6)] * 2
+
+
+# the bench's figures from synthetic runs with known answers
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.array([columns[name] for name in names]).T
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def pwl_wave(points, step=0.1e-9):
+    times, levels = zip(*points)
+    time = np.arange(0, times[-1], step)
+    return time, np.interp(time, times, levels)
+
+
+@pytest.mark.parametrize("capacitance, current", [(5.0e-12, 9.4e-6), (3.6e-12, 12e-6)])
+def test_sweep_figures_recover_the_node(tmp_path, capacitance, current):
+    points, _ = model_bench.sweep_points()
+    time, saw = pwl_wave(points)
+    into = capacitance * np.gradient(saw, time) - current
+    write_table(tmp_path / "saw.txt", {"time": time, "v(saw)": saw, "i(Vsaw)": -into,
+                                        "v(dis)": np.zeros_like(time), "v(vh)": np.full_like(time, 0.98),
+                                        "v(vl)": np.full_like(time, 0.3), "v(vlh)": np.full_like(time, 0.301)})
+    found = model_bench.sweep_figures(tmp_path / "saw.txt", 1.8)
+    assert found["capacitance"] == pytest.approx(capacitance, rel=2e-3)
+    assert found["current"] == pytest.approx(current, rel=2e-3)
+    assert (found["vh"], found["vl"]) == (pytest.approx(0.98), pytest.approx(0.3))
+
+
+def test_sweep_figures_refuse_a_run_where_dis_rose(tmp_path):
+    points, _ = model_bench.sweep_points()
+    time, saw = pwl_wave(points)
+    write_table(tmp_path / "saw.txt", {"time": time, "v(saw)": saw, "i(Vsaw)": np.zeros_like(time),
+                                        "v(dis)": np.where(time > 300e-9, 1.8, 0.0),
+                                        "v(vh)": np.full_like(time, 0.98), "v(vl)": np.full_like(time, 0.3),
+                                        "v(vlh)": np.full_like(time, 0.3)})
+    with pytest.raises(ValueError):
+        model_bench.sweep_figures(tmp_path / "saw.txt", 1.8)
+
+
+def test_bank_capacitances_in_code_order(tmp_path):
+    time, saw = pwl_wave([(0, 0.25), (50e-9, 0.25), (400e-9, 0.95), (410e-9, 0.95)])
+    slope = np.gradient(saw, time)
+    capacitances = [5.0e-12 - 0.2e-12 * code for code in range(8)]
+    columns = {"time": time, "v(saw0)": saw}
+    columns.update({f"i(Vsaw{code})": -value * slope for code, value in enumerate(capacitances)})
+    write_table(tmp_path / "bank.txt", columns)
+    found = model_bench.bank_capacitances(tmp_path / "bank.txt")
+    assert found == pytest.approx(capacitances, rel=2e-3)
+
+
+def test_cycle_figures_give_delays_and_discharge(tmp_path):
+    vh, vl, capacitance, current, net = 0.98, 0.3, 5e-12, 10e-6, 40e-6
+    slopes = [2e6, 2e6, 2.8e6, 1.9e6]
+    points, _ = model_bench.cycle_points(slopes, 8e6, vl - 0.04, vh + 0.04)
+    time, saw = pwl_wave(points, step=0.05e-9)
+    dis = np.zeros_like(time)
+    ups = waveform.crossings(time, saw, vh, +1)
+    downs = waveform.crossings(time, saw, vl, -1)
+    for up, down in zip(ups, downs):
+        dis[(time >= up + 9e-9) & (time < down + 2e-9)] = 1.8
+    into = capacitance * np.gradient(saw, time) + np.where(dis > 0.9, net, -current)
+    write_table(tmp_path / "saw.txt", {"time": time, "v(saw)": saw, "i(Vsaw)": -into, "v(dis)": dis})
+    d_hi, d_lo, sink, spread = model_bench.cycle_figures(tmp_path / "saw.txt", 1.8, vh, vl,
+                                                         capacitance, [7, 0])
+    assert d_hi[7] == pytest.approx(9e-9, abs=0.1e-9) and d_hi[0] == pytest.approx(9e-9, abs=0.1e-9)
+    assert d_lo == pytest.approx(2e-9, abs=0.1e-9)
+    assert sink == pytest.approx(net, rel=0.02)
+    with pytest.raises(ValueError):
+        model_bench.cycle_figures(tmp_path / "saw.txt", 1.8, vh, vl, capacitance, [7, 0, 3])

@@ -3,17 +3,15 @@
 Writes doc/crossings_results.rst (generated; edit this script, not that file).
 """
 import argparse
-import csv
 import math
 import os
-import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from dighop import trim  # noqa: E402
+from dighop import runs, trim  # noqa: E402
 
 BLOCKS = {
     "vtoi_loop": "V-to-I", "dac": "Trim DAC", "comp_hi_noise": "comp_hi",
@@ -45,22 +43,11 @@ def limits():
 
 
 def values(folder):
-    path = os.path.join(folder, "spec", "values.csv")
-    if not os.path.exists(path):
-        raise FileNotFoundError(f"{path}: the run left no values")
-    with open(path) as handle:
-        return list(csv.DictReader(handle))
+    return runs.read_values(os.path.join(folder, "spec"))
 
 
 def printed(folder, bench, corner):
-    path = os.path.join(folder, "spec", bench, corner, "command.log")
-    figures = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+    return runs.read_printed(os.path.join(folder, "spec", bench, corner, "command.log"))
 
 
 def limit_text(row):

@@ -4,9 +4,7 @@ Writes doc/datasheet_figures.rst (generated; edit this script, not that file) an
 doc/img, from the folders that `signoff run` left under build/signoff.
 """
 import argparse
-import csv
 import os
-import re
 import sys
 import tomllib
 
@@ -19,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from dighop import spectrum, waveform  # noqa: E402
+from dighop import runs, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("dighop", "dighop_bank", "dighop_comp_hi", "dighop_comp_lo")
@@ -53,13 +51,9 @@ def rows_of(config):
 
 
 def values_of(run, config):
-    path = os.path.join(run, config, "spec", "values.csv")
-    if not os.path.exists(path):
-        raise FileNotFoundError(f"{path}: no values from the run")
     found = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            found.setdefault(record["row"], []).append(record)
+    for record in runs.read_values(os.path.join(run, config, "spec")):
+        found.setdefault(record["row"], []).append(record)
     return found
 
 
@@ -67,21 +61,9 @@ def printed(run, config, bench, corner):
     """Every 'name = number' line that a bench printed at a corner."""
     folder = os.path.join(run, config, "spec", bench, corner)
     for log in ("command.log", "post.log"):
-        path = os.path.join(folder, log)
-        if os.path.exists(path):
-            break
-    else:
-        raise FileNotFoundError(f"{folder}: no log of the bench")
-    figures = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    continue
-    return figures
+        if os.path.exists(os.path.join(folder, log)):
+            return runs.read_printed(os.path.join(folder, log))
+    raise FileNotFoundError(f"{folder}: no log of the bench")
 
 
 def limit_text(row):

@@ -14,7 +14,8 @@ HOPS = 128
 EN_RISE_S = 0.1e-6
 # The run is long enough for the reset code's period and the 128 hops, each estimated from the
 # code-7 period scaled by the hop frequencies, with this margin: the steps run up to 1.24 of
-# their nominal (codes bench), so code 0 comes about 6% longer than the estimate.
+# their nominal (codes bench, clean-clone CI run of 3ec5eca), so code 0 comes about 6% longer
+# than the estimate.
 LENGTH_MARGIN = 1.15
 
 
