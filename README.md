@@ -110,27 +110,29 @@ The crossings of the specification's ranges (slow and cold with low passives, fa
 
 ## CI time
 
-The same run took 20.3 minutes on this 8-core machine and 136.7 CPU-minutes in all (134.9 user
-and 1.8 sys, as `time` printed them). The command benches run at most one ngspice run a core
-between them (dighop/benches/decks.py). The run before that change (72fc24f) took 199.4
-CPU-minutes. Each bench's wall minutes, from its run folders (`tools/bench_times.py`, which CI
-prints), with many benches sharing the cores:
+The figures above come from the run of 3ec5eca. The last CI run, of 4fa0533 in a fresh clone
+beside this one, gave the same table of rows at every corner and took 22.9 minutes on this
+8-core machine and 152.7 CPU-minutes in all (150.8 user and 2.0 sys, as `time` printed them).
+The command benches run at most one ngspice run a core between them
+(dighop/benches/decks.py); the run of 72fc24f, before that change, took 199.4 CPU-minutes.
+Each bench's wall minutes in the run of 4fa0533, from its run folders (`tools/bench_times.py`,
+which CI prints), with many benches sharing the cores:
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| clock (with its eight held references) | 4.9 | 4.9 | 5.6 | |
-| hop | 6.3 | 7.3 | 5.8 | |
-| codes | 2.4 | 4.0 | 2.7 | 23.9 for 10 |
-| model (trim, block runs, eight held runs, the model) | 2.9 | 2.6 | 3.3 | |
-| trim, at -20 / 27 / 85 C | 1.4 / 2.1 / 1.7 | 1.5 / 0.8 / 1.5 | 1.1 / 3.3 / 2.4 | |
-| jitter | 2.5 | 4.4 | 2.2 | |
-| startup | 3.7 | 2.6 | 3.8 | |
-| current | 4.2 | | | |
-| dac | 0.1 | 0.2 | 0.1 | 3.0 for 20 |
+| clock (with its eight held references) | 6.6 | 5.6 | 5.9 | |
+| hop | 7.8 | 7.7 | 6.4 | |
+| codes | 3.1 | 3.5 | 3.6 | 27.5 for 10 |
+| model (trim, block runs, eight held runs, the model) | 4.0 | 3.5 | 3.2 | |
+| trim, at -20 / 27 / 85 C | 1.3 / 1.8 / 2.4 | 1.0 / 1.2 / 2.4 | 2.2 / 1.7 / 2.5 | |
+| jitter | 2.3 | 5.4 | 2.4 | |
+| startup | 3.3 | 2.8 | 4.2 | |
+| current | 3.9 | | | |
+| dac | 0.1 | 0.2 | 0.1 | 3.5 for 20 |
 | flow | 1.3 | | | |
 | logic, reset, vtoi_loop, bank_steps, comp_hi_noise, comp_lo_noise | under 0.1 | under 0.1 | under 0.1 | |
 
-The faults took 94 s, the bank's planted fault rerunning the model bench at every corner.
+The faults took 113 s, the bank's planted fault rerunning the model bench at every corner.
 
 ## Drawn core
 
