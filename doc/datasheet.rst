@@ -52,16 +52,24 @@ biases have settled.
 Trim procedure
 --------------
 
-The part is trimmed once, at 27 C and in fixed mode. Measure the CLK frequency f at
-TRIM = 16, then set
+The part is trimmed once, at 27 C and 1.8 V, in fixed mode, with two measurements. First
+measure the CLK frequency f at TRIM = 16 and compute
 
    code = round(52.63 (T − t_d) / (T_aim − t_d) − 36.63)
 
 where T = 1/f, T_aim = 1/f_aim, t_d = 20 ns is the part of the period that does not scale
 with the current, and 36.63 is the DAC's base in units. The aim f_aim is 2.5 MHz / (1 − 0.0045),
-which centres the drift from −20 to 85 C on 2.5 MHz. The code is clipped to 0..31. Each
-code moves the current by 1.9% of its value at code 16. dighop/trim.py is the procedure that
-every trimmed bench runs.
+which centres the drift from −20 to 85 C on 2.5 MHz. The code is clipped to 0..31, and each
+code moves the current by 1.9% of its value at code 16.
+
+Then set that code and measure again. From this second frequency the same formula predicts
+the two neighbouring codes, and the part keeps whichever of the three lands closest to f_aim.
+The formula alone can miss by a code where the DAC's steps or the delays differ from their
+nominal values: in the trim bench at ff_hot on 758dab7 it picked code 2 (2.555 MHz at 27 C),
+where code 1 gives about 2.489 MHz. Near the second code the prediction spans one step, so
+its error is a small part of a step. A code is never set outside 0..31, and a part whose aim
+lies beyond the range is reported as clipped. dighop/trim.py is the procedure that every
+trimmed bench runs.
 
 Characteristics
 ---------------

@@ -70,3 +70,100 @@ def test_garbled_input_fails():
             trim.code_for(2.5, measured_code=code, target_mhz=2.5)
     with pytest.raises(ValueError):
         trim.code_for(2.5, target_mhz=60.0)
+
+
+# two-step procedure
+
+def part(scale, bend=0.0, delay_ns=20.0):
+    """A part whose current follows the formula's units bent by `bend` per code from 16.
+
+    scale is its scaled period at code 16 against the aim's; returns measure(code) and the
+    code whose true frequency lands closest to the aim.
+    """
+    wanted = 1e3 / trim.aim_mhz() - trim.DELAY_NS
+    calls = []
+
+    def current(code):
+        return trim.units(code) * (1 + bend * (code - 16))
+
+    def measure(code):
+        calls.append(code)
+        return 1e3 / (wanted * scale * current(16) / current(code) + delay_ns)
+
+    best = min(range(32), key=lambda code: abs(1e3 / (wanted * scale * current(16) / current(code)
+                                                       + delay_ns) - trim.aim_mhz()))
+    return measure, best, calls
+
+
+def test_on_the_formula_both_steps_agree():
+    measure, best, calls = part(1.2)
+    result = trim.two_step(measure)
+    assert result.code == best == trim.code_for(measure(16))[0]
+    assert calls[:2] == [16, best] and not result.clipped
+    assert set(result.measured) == {16, best}
+
+
+def test_a_dac_that_bends_up_keeps_the_lower_neighbour():
+    # the current rises faster than the formula, so the one-shot code is one too high
+    measure, best, _ = part(1.22, bend=+0.0012)
+    assert trim.code_for(measure(16))[0] == best + 1
+    assert trim.two_step(measure).code == best
+
+
+def test_a_dac_that_bends_down_keeps_the_higher_neighbour():
+    measure, best, _ = part(1.22, bend=-0.0012)
+    assert trim.code_for(measure(16))[0] == best - 1
+    assert trim.two_step(measure).code == best
+
+
+def test_over_many_parts_the_kept_code_lands_within_a_tenth_of_a_step_of_the_best():
+    aim = trim.aim_mhz()
+    for scale in [0.72 + 0.01 * k for k in range(56)]:
+        for bend in (-0.0012, -0.0006, 0.0, 0.0006, 0.0012):
+            measure, best, _ = part(scale, bend)
+            kept = trim.two_step(measure).code
+            error = abs(measure(kept) - aim) / aim
+            assert error <= abs(measure(best) - aim) / aim + 0.0019, (scale, bend)
+
+
+def test_delays_longer_than_the_formula_are_caught_too():
+    # at 30 ns of delay against the formula's 20 ns the scaled part is misjudged
+    measure, best, _ = part(0.75, delay_ns=32.0)
+    assert trim.code_for(measure(16))[0] != best
+    assert trim.two_step(measure).code == best
+
+
+def test_on_target_measures_once():
+    measure, best, calls = part(1.0)
+    result = trim.two_step(measure)
+    assert result.code == 16 == best and calls == [16]
+
+
+def test_the_ends_never_step_outside_the_range():
+    for scale, end in ((1.6, 31), (0.55, 0)):
+        measure, best, calls = part(scale)
+        result = trim.two_step(measure)
+        assert result.code == end == best and result.clipped
+        assert all(0 <= code < 32 for code in calls)
+    # near an end but reachable: not clipped
+    for scale, end in ((1.282, 31), (0.699, 0)):
+        measure, best, _ = part(scale)
+        result = trim.two_step(measure)
+        assert result.code == best == end and not result.clipped
+
+
+def test_a_bad_measurement_fails():
+    for bad in (float("nan"), 0.0, -1.0):
+        with pytest.raises(ValueError):
+            trim.two_step(lambda code: bad)
+    measure, _, _ = part(1.2)
+    with pytest.raises(ValueError):
+        trim.two_step(lambda code: measure(code) if code == 16 else float("nan"))
+
+
+def test_prediction_follows_the_weights():
+    # a measured code predicts its neighbour by the ratio of units in the scaled part
+    here = 1e3 / (380 + 20)
+    up = trim.predicted_mhz(here, 16, 17)
+    assert 1e3 / up - 20 == pytest.approx(380 * trim.units(16) / trim.units(17))
+    assert trim.predicted_mhz(here, 16, 15) < here < up

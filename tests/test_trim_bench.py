@@ -16,6 +16,8 @@ def test_deck_sets_temperature_and_code():
     assert ".param code=3\n" in text
     assert "$ROOT" not in text
     assert text.index(".include /x/cells.spice") < text.index("dighop_core.spice")
+    # five whole periods end at the sixth rising edge of CLK
+    assert "\nAseen [edge6] [seen]" in text and "stop when v(seen) > 0.5" in text
 
 
 def test_deck_without_one_temp_line_fails():
@@ -54,3 +56,19 @@ def test_a_wrong_trim_code_or_too_few_periods_fail(tmp_path):
     path = held_run(tmp_path / "b.txt", 400e-9, 1.5e-6)
     with pytest.raises(ValueError, match="needed"):
         bench.fixed_mhz(path, 1.8, 16)
+
+
+def test_held_deck_counts_one_edge_more_than_periods():
+    from dighop.benches import held
+    root = os.path.abspath(ROOT)
+    assert "\nAseen [edge5] [seen]" in held.deck(HEADER, "/x", root, 3)
+    assert "\nAseen [edge2] [seen]" in held.deck(HEADER, "/x", root, 3, periods=1)
+    for periods in (0, held.COUNTER_STAGES):
+        with pytest.raises(ValueError):
+            held.deck(HEADER, "/x", root, 3, periods=periods)
+
+
+def test_a_sample_is_told_by_its_seed():
+    assert bench.mismatch_sample({"SIGNOFF_SEED": "3"})
+    assert not bench.mismatch_sample({"SIGNOFF_SEED": ""})
+    assert not bench.mismatch_sample({})

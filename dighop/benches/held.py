@@ -13,15 +13,21 @@ SLOWEST_CODE3_MHZ = 1.9
 START_S = 50e-9
 # The judged periods must agree within this, or the run has not settled
 SETTLED = 0.002
+# flip-flops of the deck's edge counter
+COUNTER_STAGES = 9
 
 
 def deck(header, netlist, root, code, trim_code=16, temp=None, periods=4,
-         slowest_mhz=SLOWEST_CODE3_MHZ):
+         slowest_mhz=SLOWEST_CODE3_MHZ, vdd=None):
     """A held-code deck long enough for `periods` whole periods at the slowest corner."""
     if temp is not None:
         header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
         if count != 1:
             raise ValueError(f"the header holds {count} .temp lines, one expected")
+    if vdd is not None:
+        header, count = re.subn(r"^\.param vdd=\S+\s*$", f".param vdd={vdd:g}", header, flags=re.M)
+        if count != 1:
+            raise ValueError(f"the header holds {count} '.param vdd=' lines, one expected")
     longest = 2.5 / (slowest_mhz * clock.frequency_mhz(code)) * 1e-6
     stop = START_S + (periods + 0.6) * longest
     text = decks.compose(header, netlist, TEMPLATE, root)
@@ -32,6 +38,13 @@ def deck(header, netlist, root, code, trim_code=16, temp=None, periods=4,
     text, count = re.subn(r"^\.csparam stop_time=\S+$", f".csparam stop_time={stop:.4g}", text, flags=re.M)
     if count != 1:
         raise ValueError(f"{TEMPLATE} must hold one '.csparam stop_time=' line")
+
+    # the run ends once CLK has risen at the start and at the end of every period
+    if not 1 <= periods < COUNTER_STAGES:
+        raise ValueError(f"{periods} periods: the deck's edge counter holds {COUNTER_STAGES}")
+    text, count = re.subn(r"^Aseen \[edge\d+\]", f"Aseen [edge{periods + 1}]", text, flags=re.M)
+    if count != 1:
+        raise ValueError(f"{TEMPLATE} must hold one 'Aseen [edgeN]' line")
     return text
 
 

@@ -10,7 +10,6 @@ from dighop.benches import trim as trim_bench
 from dighop.benches import decks
 
 TEMPLATE = "benches/jitter.sp"
-TRIM_TEMP = 27.0
 
 DISCHARGE_RATIO = N_DISCHARGE
 
@@ -173,8 +172,8 @@ def main():
     temp = float(environment["SIGNOFF_TEMP"])
     vdd = float(environment["SIGNOFF_VDD"])
     try:
-        measured = trim_bench.measure("trim_27C", trim.DEFAULT_CODE, TRIM_TEMP, environment)
-        code, clipped = trim.code_for(measured)
+        result = trim_bench.trim_at_27c(environment)
+        measured, code, clipped = result.measured[trim.DEFAULT_CODE], result.code, result.clipped
         folder, deck_text = run_noise(code, temp, environment, root)
         with open(environment["SIGNOFF_NETLIST"]) as handle:
             netlist_text = handle.read()

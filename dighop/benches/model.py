@@ -9,7 +9,6 @@ from dighop import clock, model, spectrum, trim, waveform
 from dighop.benches import decks, held
 from dighop.benches import trim as trim_bench
 
-TRIM_TEMP = 27.0
 # Periods of each model record, enough for the spectrum to within about 0.3 dB
 PERIODS = 40000
 BANK_TEMPLATE = "benches/model_bank.sp"
@@ -130,8 +129,8 @@ def main():
     netlist = environment["SIGNOFF_NETLIST"]
     try:
         # trim at 27 C by the product's procedure
-        measured = trim_bench.measure("untrimmed_27C", trim.DEFAULT_CODE, TRIM_TEMP, environment)
-        trim_code, clipped = trim.code_for(measured)
+        result = trim_bench.trim_at_27c(environment)
+        measured, trim_code, clipped = result.measured[trim.DEFAULT_CODE], result.code, result.clipped
 
         # transistors at the eight codes, queued first, as they take longest
         runs = decks.Runs()
