@@ -16,8 +16,8 @@ def test_deck_sets_temperature_and_code():
     assert ".param code=3\n" in text
     assert "$ROOT" not in text
     assert text.index(".include /x/cells.spice") < text.index("dighop_core.spice")
-    # five whole periods end at the sixth rising edge of CLK
-    assert "\nAseen [edge6] [seen]" in text and "stop when v(seen) > 0.5" in text
+    # four whole periods end at the fifth rising edge of CLK
+    assert "\nAseen [edge5] [seen]" in text and "stop when v(seen) > 0.5" in text
 
 
 def test_deck_without_one_temp_line_fails():

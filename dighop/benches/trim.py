@@ -7,8 +7,8 @@ from dighop.benches import decks, held
 
 TRIM_TEMP = 27.0
 FIXED_CODE = 3
-# whole periods in a run, of which the last four must agree within held.SETTLED
-PERIODS = 5
+# whole periods in a run, of which the last three must agree within held.SETTLED, as in every held run
+PERIODS = 4
 
 
 def deck(header, netlist, code, temp, root, vdd=None):
