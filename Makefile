@@ -116,6 +116,7 @@ lfsr-stages:
 datasheet:
 	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the name of the run in build/signoff"; false; }
 	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)"
+	$(PYTHON) tools/phase_noise_plot.py $(BUILD)/signoff/dighop --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf $(BUILD)

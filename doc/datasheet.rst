@@ -78,8 +78,10 @@ The tables below are generated from a sign-off run, whose name they give. The ji
 an estimate: ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the jitter bench takes each comparator's output noise at its trip point from
 .noise, integrated from 100 kHz to 10 GHz, refers it to the input through the comparator's
-gain and divides by the slope of the trimmed ramp at code 0. Noise below 100 kHz belongs to a
-phase-noise budget, which is not built yet.
+gain and divides by the slope of the trimmed ramp at code 0. Noise below 100 kHz is the
+phase-noise bench's, also an estimate from .noise: the charge and sink currents with SAW held
+at mid-ramp, VH − VL and both comparators at their trip points, from 10 Hz to 100 kHz at the
+trimmed code, combined into the fractional frequency noise and L(f) (doc/phase_noise.rst).
 
 EN low stops the clock but leaves the biases, the comparators and the DAC on (the DAC's
 current goes to a dump), so the supply current while stopped is close to the running one.
@@ -108,6 +110,11 @@ The converter's output in a 9 kHz resolution bandwidth, fixed and hopping, from 
 40,000 periods of each mode at tt (model bench):
 
 .. image:: img/datasheet_spectrum.png
+
+Phase noise L(f) of the trimmed clock at each corner, .noise estimate from 10 Hz to 100 kHz
+(phase_noise bench):
+
+.. image:: img/phase_noise.png
 
 Layout
 ------

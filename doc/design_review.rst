@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and
 worked from the requirements and the plan alone. Each fault below was shown with a failing
 case worked by hand from the kit's model files. The plan was fixed for every one of them and
-no requirement was eased. A second reading of the plan found cases 10 and 11, and a reading of the fixed budgets found cases 12 to 15. The review of the first landed clock (netlists read, trial decks run at each corner, waveforms measured again with separate code) found cases 16 to 22, and a reading of the plan's changes for them found cases 23 to 26.
+no requirement was eased. A second reading of the plan found cases 10 and 11, and a reading of the fixed budgets found cases 12 to 15. The review of the first landed clock (netlists read, trial decks run at each corner, waveforms measured again with separate code) found cases 16 to 22, and a reading of the plan's changes for them found cases 23 to 26. The review of the drawn core, the model and the datasheet found cases 27 to 31, a reading of the plan's changes for them cases 32 to 36, and a supply sweep after trim case 37. Cases 28 and 31 to 33 belong to the sleep mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,53 @@ no requirement was eased. A second reading of the plan found cases 10 and 11, an
      - Wording
      - The nominal step is C_on in proportion to 1/f(c) less t_H + t_u = 20 ns.
      - bank_steps bench and tests/test_bank_steps.py
+   * - 27
+     - At ss_cold, 10 mismatch samples trimmed at 27 C spread untrimmed from 1.810 to
+       2.105 MHz, 6 clipped at code 31 and 5 read under 2.375 MHz. At tt the code-3 period
+       spread by 4.9% sigma.
+     - Half of the slow corner's parts cannot be trimmed
+     - The budget gives sigma(f)/f of 0.55%, split between the bias folds, the op-amp, R_vi,
+       the comparators, the twin and the ladder. Not met yet: the first attempt at the bias
+       chain and twin did not land, and the comparators are not resized.
+     - trim_yield rows at ss_cold (85 C) and ff_hot (-20 C), 10 samples each, and the
+       period_spread_mismatch row, all listed in signoff/pending
+   * - 29
+     - At ff_hot the one-shot formula chose code 2 (2.555 MHz at 27 C) where code 1 gives
+       about 2.489 MHz.
+     - Budget overrun
+     - The trim measures again at the computed code and keeps whichever of it and its two
+       predicted neighbours lands closest to the aim.
+     - tests/test_trim.py (DACs that bend either way, the range's ends), trim, jitter and
+       model benches
+   * - 30
+     - Noise below 100 kHz had no figure.
+     - Part of the specification not built
+     - .noise of the charge and sink currents, VH - VL and both comparators from 10 Hz to
+       100 kHz, combined into S_y(f) and L(f).
+     - phase_noise bench at every corner, tests/test_phase_noise.py, doc/phase_noise.rst
+   * - 34
+     - The op-amp's offset (about 4 mV sigma, 0.33% of the period) and R_vi were left out of
+       the trim-yield budget.
+     - Budget overrun
+     - Op-amp 0.11% and R_vi 0.07% in the budget. Not met yet, with case 27.
+     - trim_yield rows, listed in signoff/pending
+   * - 35
+     - The twin's diode gives a sink ratio off by about 2.8% sigma, 0.7% of the period, and
+       the phase-noise formula weighted the charge current by one and left the twin out.
+     - Trim yield out of reach as planned, a phase-noise contributor missing
+     - The phase-noise bench adds the sink's current with DIS high and weights each
+       generator by (N - 1)/N, 1/N or one. The twin's matching is not met yet, with case 27.
+     - phase_noise (its shared-part checks), trim_yield rows in signoff/pending
+   * - 36
+     - The rows added for cases 27 to 35 would take CI to about 198 CPU-minutes.
+     - The CI promise fails
+     - Held runs stop at the CLK edge that ends their last period, trim runs judge four
+       periods, and a trim sample skips the untrimmed run at its temperature.
+     - the README's CI time from a clean-clone run
+   * - 37
+     - Trimmed at 1.8 V, the clock moved by +4.2% from 1.62 to 1.98 V at tt, mostly because the
+       charge current rose by 3.8%.
+     - The window holds, with no margin at the slow corner
+     - A row holds the window at 1.62 and 1.98 V, -20 and 85 C after a trim at 1.8 V and
+       27 C. The supply term itself is not met yet.
+     - trim_supply rows at every corner; supply_deviation in signoff/pending

@@ -165,3 +165,22 @@ CI over its CPU budget
    more ngspice runs than they had. The command benches now take a slot, one a core, for each
    run, and the hop bench sizes its run from its held code-7 period in place of 68 us at
    every corner.
+
+Phase-noise trip search too slow
+   Run as in the jitter deck, the phase-noise deck's trip search took 365 DC points, 4.4 of
+   its 4.6 minutes at tt, because a DC point costs about an operating point. The deck now
+   narrows each trip point in sweeps of about 20 points, which halved its time.
+
+Sweep limits lost after a noise run
+   The first phase-noise deck set its sweep limits with let after a .noise run, when the
+   operating point's vectors were gone, so the sweeps ran empty and each meas kept no value.
+   The limits are now taken from the first operating point and kept as string variables.
+
+Noise run aborted with exit code 0
+   The resistor deck's .noise stopped with "Noise input source has no AC value" and ngspice
+   still exited 0. The bench caught it only through the missing output file. The sources now
+   carry ac 1, and a missing or short noise file fails the bench.
+
+Noise output of 47 MB a corner
+   Writing every generator of five noise runs came to 47 MB a corner. The bench now keeps
+   per-device totals after reading them, about 8 MB a corner.
