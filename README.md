@@ -108,14 +108,38 @@ The crossings of the specification's ranges (slow and cold with low passives, fa
 1.62 V with high passives, and the ladder's poly and n-diffusion at opposite limits) are run by
 `make crossings`, outside CI, and recorded in doc/crossings.rst.
 
+## Trim procedure, trim yield, supply and phase noise
+
+The trim is now two measurements at 27 C (doc/datasheet.rst, Trim procedure): at code 16, then
+at the computed code, keeping whichever of it and its two predicted neighbours lands closest to
+the aim. In the clean-clone CI run of 9be96ca it trims tt to code 15, ss_cold to 31 (clipped)
+and ff_hot to 1, and the trimmed frequency reads 2.453 to 2.529 MHz over -20 to 85 C at every
+corner (the table above still gives the one-shot trim of 3ec5eca). The same run gave:
+
+| Row | Limit | Figure | Netlist |
+|---|---|---|---|
+| Trimmed at 85 C, 10 mismatch samples at ss_cold | 2.375 to 2.625 MHz | 2.271 to 2.461 MHz, 5 outside, 8 clipped at code 31 (pending) | extracted core |
+| Trimmed at -20 C, 10 mismatch samples at ff_hot | 2.375 to 2.625 MHz | all 10 inside, 2 clipped at code 0 (pending) | extracted core |
+| Code-3 period, sigma/mean of 10 samples at tt (stretch) | 0.55% | 4.88% | extracted core |
+| Trimmed at 1.8 V and 27 C, then at 1.62 and 1.98 V, -20 and 85 C | 2.375 to 2.625 MHz | 2.421 to 2.591 MHz | extracted core |
+| Supply deviation at 27 C, 1.62 or 1.98 V against 1.8 V (stretch) | 0.5% | 2.06 to 2.38% | extracted core |
+| Phase noise at 1, 10 and 100 kHz, .noise estimate (printed) | none | -35.7 to -37.4, -63.9 to -65.5, -93.1 to -94.6 dBc/Hz | extracted core |
+| RMS fractional frequency error, 100 Hz to 100 kHz (printed) | none | 734 to 881 ppm | extracted core |
+
+The trim yield and the supply term are not met yet and stand in signoff/pending. The circuits
+are those of 3ec5eca: the bias chain, the op-amp, the twin and the comparators have not been
+matched to the trim-yield budget yet. doc/phase_noise.rst gives the phase-noise budget, in
+which the NB diode of vtoi takes about three quarters of S_y at every corner.
+
 ## CI time
 
-The figures above come from the run of 3ec5eca. The last CI run, of 4fa0533 in a fresh clone
-beside this one, gave the same table of rows at every corner and took 22.9 minutes on this
-8-core machine and 152.7 CPU-minutes in all (150.8 user and 2.0 sys, as `time` printed them).
+The figures above come from the run of 3ec5eca. The last CI run, of 9be96ca in a fresh clone
+beside this one, took 67.4 minutes on this 8-core machine and 440.5 CPU-minutes in all (436.7
+user and 3.8 sys, as `time` printed them), far over the budget of 30 minutes and 180
+CPU-minutes, which is listed in signoff/pending. The run of 4fa0533, before the trim-yield,
+supply and phase-noise rows, took 22.9 minutes and 152.7 CPU-minutes.
 The command benches run at most one ngspice run a core between them
-(dighop/benches/decks.py); the run of 72fc24f, before that change, took 199.4 CPU-minutes.
-Each bench's wall minutes in the run of 4fa0533, from its run folders (`tools/bench_times.py`,
+(dighop/benches/decks.py). Each bench's wall minutes in the run of 4fa0533, from its run folders (`tools/bench_times.py`,
 which CI prints), with many benches sharing the cores:
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
