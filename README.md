@@ -139,8 +139,8 @@ user and 3.8 sys, as `time` printed them), far over the budget of 30 minutes and
 CPU-minutes, which is listed in signoff/pending. The run of 4fa0533, before the trim-yield,
 supply and phase-noise rows, took 22.9 minutes and 152.7 CPU-minutes.
 The command benches run at most one ngspice run a core between them
-(dighop/benches/decks.py). Each bench's wall minutes in the run of 4fa0533, from its run folders (`tools/bench_times.py`,
-which CI prints), with many benches sharing the cores:
+(dighop/benches/decks.py). Each bench's wall minutes in the run of 4fa0533, from its run
+folders (`tools/bench_times.py`, which CI prints), with many benches sharing the cores:
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
