@@ -35,3 +35,23 @@ def test_missing_or_empty_run_fails(tmp_path):
     (tmp_path / "clock" / "tt").mkdir(parents=True)
     with pytest.raises(ValueError):
         bench_times.table(str(tmp_path))
+
+
+def test_cpu_minutes_sum_the_records_and_say_where_none_was_written(tmp_path):
+    run_folder(tmp_path, "clock", "tt", 1000, 240)
+    (tmp_path / "clock" / "tt" / "held_code0").mkdir()
+    (tmp_path / "clock" / "tt" / "held_code0" / "cpu_s.txt").write_text("90.0\n")
+    (tmp_path / "clock" / "tt" / "held_code1").mkdir()
+    (tmp_path / "clock" / "tt" / "held_code1" / "cpu_s.txt").write_text("30.0\n")
+    run_folder(tmp_path, "dac", "tt", 1000, 6)
+    found = bench_times.cpu_table(str(tmp_path))
+    assert found["clock"]["tt"] == pytest.approx(2.0)
+    assert "dac" not in found
+
+
+def test_a_garbled_cpu_record_fails(tmp_path):
+    run_folder(tmp_path, "clock", "tt", 1000, 240)
+    for text in ("", "ninety\n", "-3\n", "nan\n"):
+        (tmp_path / "clock" / "tt" / "cpu_s.txt").write_text(text)
+        with pytest.raises(ValueError):
+            bench_times.cpu_table(str(tmp_path))
