@@ -184,3 +184,19 @@ Noise run aborted with exit code 0
 Noise output of 47 MB a corner
    Writing every generator of five noise runs came to 47 MB a corner. The bench now keeps
    per-device totals after reading them, about 8 MB a corner.
+
+Two threads in every ngspice run
+   The CI run of 35f504a took 392.7 CPU-minutes against a budget of 180. ngspice is built with
+   OpenMP and starts a second thread for the device loads, which spins beside the first, so
+   every run took about twice its CPU time while the slots counted it as one core. A held run
+   at tt took 19.5 CPU-seconds in 10.8 s. Every configuration now sets num_threads=1 (11.5
+   CPU-seconds, the same periods to 1e-8) and KLU (10.0), and the command benches refuse a
+   deck without it. The clean-clone CI run of 29e7e6a took 131.7 CPU-minutes.
+
+The same deck simulated up to seven times
+   The eight held codes at trim code 16 were run by the clock, codes and hop benches, and the
+   two-step trim at 27 C by the trim bench at each of its three temperatures and by the
+   trim_supply, jitter, model and phase_noise benches, at every corner and sample. The
+   command benches now share one run cache for each sign-off run, keyed on the deck without
+   its comments and with the contents of every file it names. `signoff sim` of the trim bench
+   at tt with its 20 samples went from 18.7 to 10.4 CPU-minutes, with the same figures.

@@ -133,30 +133,16 @@ which the NB diode of vtoi takes about three quarters of S_y at every corner.
 
 ## CI time
 
-The figures above come from the run of 3ec5eca. The last CI run, of 9be96ca in a fresh clone
-beside this one, took 67.4 minutes on this 8-core machine and 440.5 CPU-minutes in all (436.7
-user and 3.8 sys, as `time` printed them), far over the budget of 30 minutes and 180
-CPU-minutes, which is listed in signoff/pending. The run of 4fa0533, before the trim-yield,
-supply and phase-noise rows, took 22.9 minutes and 152.7 CPU-minutes.
-The command benches run at most one ngspice run a core between them
-(dighop/benches/decks.py). Each bench's wall minutes in the run of 4fa0533, from its run
-folders (`tools/bench_times.py`, which CI prints), with many benches sharing the cores:
-
-| Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
-|---|---|---|---|---|
-| clock (with its eight held references) | 6.6 | 5.6 | 5.9 | |
-| hop | 7.8 | 7.7 | 6.4 | |
-| codes | 3.1 | 3.5 | 3.6 | 27.5 for 10 |
-| model (trim, block runs, eight held runs, the model) | 4.0 | 3.5 | 3.2 | |
-| trim, at -20 / 27 / 85 C | 1.3 / 1.8 / 2.4 | 1.0 / 1.2 / 2.4 | 2.2 / 1.7 / 2.5 | |
-| jitter | 2.3 | 5.4 | 2.4 | |
-| startup | 3.3 | 2.8 | 4.2 | |
-| current | 3.9 | | | |
-| dac | 0.1 | 0.2 | 0.1 | 3.5 for 20 |
-| flow | 1.3 | | | |
-| logic, reset, vtoi_loop, bank_steps, comp_hi_noise, comp_lo_noise | under 0.1 | under 0.1 | under 0.1 | |
-
-The faults took 113 s, the bank's planted fault rerunning the model bench at every corner.
+The clean-clone CI run of 29e7e6a took 19.1 minutes on this 8-core machine and 131.7
+CPU-minutes in all (129.2 user and 2.5 sys, as `time` printed them), within the budget of 30
+minutes and 180 CPU-minutes. Every ngspice run is held to one thread (`num_threads=1` in each
+configuration's options), and the command benches run at most one ngspice run a core between
+them (dighop/benches/decks.py). A deck repeated within one sign-off run, such as the eight
+held codes of the clock, codes and hop benches or the trim at 27 C of every bench that trims,
+is simulated once and its outputs are copied to the other runs' folders with a note naming
+the first run. CI prints each bench's wall minutes and the CPU minutes of the ngspice runs
+that the command benches start (`tools/bench_times.py`). The decks that signoff runs itself
+(current, startup, dac, vtoi_loop and the cells' own benches) record no CPU time.
 
 ## Drawn core
 
