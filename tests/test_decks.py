@@ -18,6 +18,9 @@ sys.exit(1 if "fail" in open("run.sp").read() else 0)
 """
 
 
+DECK = "* deck\n.option num_threads=1\n"
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
@@ -46,18 +49,18 @@ def most_at_once(log):
 
 
 def test_runs_never_exceed_the_slots(tmp_path, fake_ngspice):
-    decks.run_all({str(tmp_path / f"run{k}"): "* deck\n" for k in range(5)})
+    decks.run_all({str(tmp_path / f"run{k}"): DECK for k in range(5)})
     assert most_at_once(fake_ngspice) == (2, 5)
 
 
 def test_a_failed_run_fails_the_wait(tmp_path, fake_ngspice):
     with pytest.raises(RuntimeError, match="run1"):
-        decks.run_all({str(tmp_path / "run0"): "* deck\n", str(tmp_path / "run1"): "* fail\n"})
+        decks.run_all({str(tmp_path / "run0"): DECK, str(tmp_path / "run1"): "* fail\n.option num_threads=1\n"})
 
 
 def test_waiting_on_a_run_never_submitted_fails(tmp_path, fake_ngspice):
     runs = decks.Runs()
-    runs.submit(str(tmp_path / "run0"), "* deck\n")
+    runs.submit(str(tmp_path / "run0"), DECK)
     with pytest.raises(ValueError):
         runs.wait([str(tmp_path / "other")])
 
@@ -67,9 +70,24 @@ def test_first_goes_ahead_of_the_queue(tmp_path, fake_ngspice, monkeypatch):
     monkeypatch.setattr(decks, "SLOTS", 1)
     runs = decks.Runs()
     for k in range(3):
-        runs.submit(str(tmp_path / f"late{k}"), "* deck\n")
-    runs.submit(str(tmp_path / "urgent"), "* deck\n", first=True)
+        runs.submit(str(tmp_path / f"late{k}"), DECK)
+    runs.submit(str(tmp_path / "urgent"), DECK, first=True)
     runs.wait([str(tmp_path / "urgent")])
     starts = [line.split()[1] for line in fake_ngspice.read_text().splitlines()
               if line.startswith("start")]
     assert starts[0].endswith("urgent")
+
+
+def test_a_deck_without_one_thread_is_refused(tmp_path, fake_ngspice):
+    for deck in ("* deck\n", "* deck\n.option num_threads=2\n", "* deck\n* .option num_threads=1\n"):
+        with pytest.raises(ValueError, match="num_threads"):
+            decks.run_all({str(tmp_path / "run0"): deck})
+    decks.run_all({str(tmp_path / "run1"): "* deck\n.options reltol=1e-4 num_threads=1 klu\n"})
+
+
+def test_each_run_records_its_cpu_seconds(tmp_path):
+    # a real ngspice run: its CPU time is above zero and far below a minute
+    deck = "* one op\n.option num_threads=1\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    decks.run_all({str(tmp_path / "op"): deck})
+    seconds = float((tmp_path / "op" / decks.CPU_FILE).read_text())
+    assert 0 < seconds < 60

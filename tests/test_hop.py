@@ -73,8 +73,8 @@ def test_compose_needs_cells(tmp_path):
 
 
 def test_run_all_runs_decks_and_fails_on_a_broken_one(tmp_path):
-    good = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
-    broken = "* broken\n.include /nonexistent/cells.spice\nV1 a 0 1\n.op\n.end\n"
+    good = "* good\n.option num_threads=1\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    broken = "* broken\n.option num_threads=1\n.include /nonexistent/cells.spice\nV1 a 0 1\n.op\n.end\n"
     decks.run_all({str(tmp_path / "good"): good})
     assert "v(a) = 1" in (tmp_path / "good" / "run.log").read_text()
     with pytest.raises(RuntimeError, match="broken"):
@@ -83,7 +83,7 @@ def test_run_all_runs_decks_and_fails_on_a_broken_one(tmp_path):
 
 def test_run_all_fails_on_a_library_that_did_not_load(tmp_path):
     # ngspice reports the missing library and goes on with the instance's outputs at zero
-    deck = ("* missing library\nV1 a 0 1\nR1 a 0 1k\nAseq [a] [b] missing\n"
+    deck = ("* missing library\n.option num_threads=1\nV1 a 0 1\nR1 a 0 1k\nAseq [a] [b] missing\n"
             ".model missing d_cosim simulation=\"/nonexistent/library.so\"\n"
             ".control\nop\n.endc\n.end\n")
     with pytest.raises(RuntimeError, match="shared library|failed to load"):

@@ -32,7 +32,7 @@ def deck(device, polarity, length, vds, temp, corner):
     return f"""* gm/ID sweep {device} L={length}
 .lib {LIB} {corner}
 .temp {temp}
-.option scale=1e-6
+.option scale=1e-6 num_threads=1
 Vd d 0 {sign * vds}
 Vg g 0 0
 Vb b 0 0

@@ -26,6 +26,12 @@ POLL_S = 0.2
 # ngspice goes on after these, with the part that failed left out
 SILENT_FAILURES = ("Cannot open shared library", "failed to load")
 
+# A slot is one core, so every deck must keep ngspice to one thread: built with OpenMP, it
+# otherwise starts a second thread that spins beside the first and doubles the CPU time.
+ONE_THREAD = re.compile(r"^\.options?\b.*\bnum_threads=1\b", re.M | re.I)
+# CPU seconds (user plus sys) of each run, written beside its log
+CPU_FILE = "cpu_s.txt"
+
 
 def take_slot():
     """A free slot's locked file, or None when every slot is taken."""
@@ -50,6 +56,8 @@ class Runs:
 
     def submit(self, folder, deck, first=False):
         """Queue a deck; first puts it ahead of the runs already queued."""
+        if not ONE_THREAD.search(deck):
+            raise ValueError(f"the deck for {folder} sets no '.option num_threads=1'")
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "run.sp"), "w") as handle:
             handle.write(deck)
@@ -69,11 +77,16 @@ class Runs:
                                        stderr=subprocess.STDOUT)
             self.running[folder] = (process, log, slot)
         for folder, (process, log, slot) in list(self.running.items()):
-            if process.poll() is not None:
-                log.close()
-                slot.close()
-                self.finished[folder] = process.returncode
-                del self.running[folder]
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
+                continue
+            process.returncode = os.waitstatus_to_exitcode(status)
+            log.close()
+            slot.close()
+            with open(os.path.join(folder, CPU_FILE), "w") as handle:
+                handle.write(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+            self.finished[folder] = process.returncode
+            del self.running[folder]
 
     def wait(self, folders):
         """Run until the given folders are done, and fail when any of their runs failed."""
