@@ -1,10 +1,12 @@
-* DIGHOP trim DAC: charge current and discharge twin over the 32 codes
+* DIGHOP trim DAC: charge current and discharge twin over the 32 codes and over the supply
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vref ref_source 0 {vref}
 Rref ref_source vref 10k
-Ven en 0 {vdd}
+
+* EN follows the supply, which the supply sweep moves
+Ben en 0 V = v(vdd)
 
 * bias, the DAC, and the comparators' share of NB and PB
 Xvtoi vdd 0 vref en nb pb vh vl vlh vtoi
@@ -38,11 +40,24 @@ option numdgt=8
 
 dc Vcode 0 31 1
 let charge = i(Vsaw)
-wrdata dac_charge.txt charge
+let offset = v(xvtoi.vr) - v(vh)
+wrdata dac_charge.txt charge offset
 
 alter Vdischarge dc = 1
 dc Vcode 0 31 1
 let net = i(Vsaw)
 wrdata dac_discharge.txt net
+
+* code 16 over the supply range, charge and then discharge
+alter Vcode dc = 16
+alter Vdischarge dc = 0
+dc Vdd 1.62 1.98 0.045
+let charge = i(Vsaw)
+wrdata dac_supply_charge.txt charge
+
+alter Vdischarge dc = 1
+dc Vdd 1.62 1.98 0.045
+let net = i(Vsaw)
+wrdata dac_supply_discharge.txt net
 .endc
 .end

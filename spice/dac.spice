@@ -11,22 +11,17 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd
 * m = n and mult = n. The kit divides a device's mismatch by sqrt(mult), so the group
 * draws the spread of n separate units, and the DAC simulates about four times faster.
 
-* gate bus: cascoded diode of 54 units fed from NB
-XUD_A MD_A GB VDD VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=54 m=54 ; diode units, the diode's size sets I(16)
-XUD_B MD_B GB MD_A VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=54 m=54 ; same stack
-XUD_C DD GB MD_B VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=54 m=54 ; same stack
-XCD GB VCAS DD VDD sky130_fd_pr__pfet_01v8_lvt W=137.16 L=1 ad=39.776 as=39.776 pd=274.9 ps=274.9 ; cascode at the cascodes' density, so diode and units see one V_DS
+* gate bus: cascoded diode of 27 units fed from NB
+XUD_A MD_A GB VDD VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=27 m=27 ; diode units, the diode's size and R_vi set I(16)
+XUD_B MD_B GB MD_A VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=27 m=27 ; same stack
+XUD_C DD GB MD_B VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=27 m=27 ; same stack
+XCD GB VCAS DD VDD sky130_fd_pr__pfet_01v8_lvt W=68.58 L=1 ad=19.8882 as=19.8882 pd=137.74 ps=137.74 ; cascode at the cascodes' density, so diode and units see one V_DS
 XED GB EN FD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the feed while EN is low
-XFD_0 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_1 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_2 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_3 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_4 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_5 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_6 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_7 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_8 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
-XFD_9 FD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feed, a copy of the NB diode
+* The feed is five NB units with the cascode of vtoi's NB diode at the same density. GB follows
+* VDD, and the cascode holds the feed's V_DS where the diode's is, so I(16) does not.
+XFC FD NB FK VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58 ; cascode, 0.05 uA/um as in vtoi
+XFD_A FK NB FM VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=5 m=5 ; feed, upper halves of five NB units
+XFD_B FM NB VSS VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=5 m=5 ; feed, lower halves
 XEG GB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate bus to VDD while EN is low
 
 * gate-bus slew boost: the bus holds about 90 pF, which the diode alone brings up in several us.
@@ -113,29 +108,32 @@ XTD DO HOLD DUMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XMD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; dump diode in weak inversion, near VL at I_ch
 
 * copy into the twin's diode
-XUK_A MK_A GB VDD VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=20 m=20 ; copy units, 20 into four diode units set N + 1 = 5
-XUK_B MK_B GB MK_A VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=20 m=20 ; same stack
-XUK_C KD GB MK_B VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=20 m=20 ; same stack
-XCK NSB VCAS KD VDD sky130_fd_pr__pfet_01v8_lvt W=50.8 L=1 ad=14.732 as=14.732 pd=102.18 ps=102.18 ; cascode of the copy, at the cascodes' density
-XND NSB NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 ; twin diode, four twin units against their mismatch
+XUK_A MK_A GB VDD VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=38 m=38 ; copy units, 38 against the diode's 8 units of W/L set N + 1 = 5, as the stacks run 6% weak
+XUK_B MK_B GB MK_A VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=38 m=38 ; same stack
+XUK_C KD GB MK_B VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=38 m=38 ; same stack
+XCK NSB VCAS KD VDD sky130_fd_pr__pfet_01v8_lvt W=96.52 L=1 ad=27.9908 as=27.9908 pd=193.62 ps=193.62 ; cascode of the copy, at the cascodes' density
+XND_A NSB NSB NN_A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24 ; twin diode, 72 twin units as 24 stacks of three: eight units' W/L on nine times their area
+XND_B NN_A NSB NN_B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24 ; same stacks
+XND_C NN_B NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24 ; same stacks
 * The twin's units go from triode to saturation when DIS rises, and the channel charge they
-* give back kicks NSB up. The bypass holds that kick to a few mV against the units' small gates.
+* give back kicks NSB up. The bypass holds that kick to a few mV against the units' gates.
 XCN NSB VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 ; 4 pF NSB bypass
+XCNM VSS NSB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 ; 20 pF more NSB bypass; lvt, so NSB near 0.85 V keeps the channel on
 XES NSB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twin bus to VSS while EN is low
 
 * NMOS twin, five times the unit current
-XSB SB NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=36 m=36 ; twin base units, gm/ID 12, saturated at VL, small gates for a small kick on NSB
-XSB_F SB NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.63 of a twin unit, by its length
+XSB SB NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=36 m=36 ; twin base units, L=6 so 2.5 um^2 a unit against mismatch
+XSB_F SB NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.63 of a twin unit, by its length
 
-XS4 S4 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 ; twin bit 4 units
+XS4 S4 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 ; twin bit 4 units
 
-XS3 S3 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 ; twin bit 3 units
+XS3 S3 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 ; twin bit 3 units
 
-XS2 S2 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 ; twin bit 2 units
+XS2 S2 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 ; twin bit 2 units
 
-XS1 S1 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; twin bit 1 units
+XS1 S1 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; twin bit 1 units
 
-XS0 S0 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; twin bit 0 unit
+XS0 S0 NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; twin bit 0 unit
 
 * twin code switches and the DIS switch
 XWB SB EN SC VSS sky130_fd_pr__nfet_01v8 W=4.58 L=0.15 ad=1.3282 as=1.3282 pd=9.74 ps=9.74 ; W in proportion to its units
@@ -168,7 +166,9 @@ Cw_DUMP DUMP VSS 2.5f
 Cw_EN EN VSS 4.5f
 Cw_ENB ENB VSS 3f
 Cw_FB FB VSS 2f
-Cw_FD FD VSS 6.5f
+Cw_FD FD VSS 2f
+Cw_FK FK VSS 2f
+Cw_FM FM VSS 2f
 Cw_GB GB VSS 17f
 Cw_HOLD HOLD VSS 3f
 Cw_HOLD_N HOLD_N VSS 2.5f
@@ -191,8 +191,10 @@ Cw_MD_A MD_A VSS 2f
 Cw_MD_B MD_B VSS 2f
 Cw_MK_A MK_A VSS 2f
 Cw_MK_B MK_B VSS 2f
-Cw_NB NB VSS 7f
-Cw_NSB NSB VSS 7f
+Cw_NB NB VSS 3.5f
+Cw_NN_A NN_A VSS 2f
+Cw_NN_B NN_B VSS 2f
+Cw_NSB NSB VSS 8.5f
 Cw_S0 S0 VSS 2f
 Cw_S1 S1 VSS 2f
 Cw_S2 S2 VSS 2f

@@ -13,10 +13,10 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 DEVICES = {
-    "nfet_01v8": ("n", [0.15, 0.5, 1.0, 1.34, 2.0, 4.0]),
+    "nfet_01v8": ("n", [0.15, 0.5, 1.0, 1.34, 2.0, 4.0, 6.0, 8.0, 20.0]),
     "nfet_01v8_lvt": ("n", [0.15, 0.5, 1.0, 2.0, 4.0]),
     "pfet_01v8": ("p", [0.15, 0.5, 1.0, 2.0, 4.0]),
-    "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0, 4.0]),
+    "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 15.0]),
 }
 WIDTH = 5.0
 COLUMNS = ["vgs", "id_per_um", "gm_id", "gds_id", "cgg_per_um", "ft", "vth"]
