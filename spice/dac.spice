@@ -20,8 +20,7 @@ XED GB EN FD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 * The feed is five NB units with the cascode of vtoi's NB diode at the same density. GB follows
 * VDD, and the cascode holds the feed's V_DS where the diode's is, so I(16) does not.
 XFC FD NB FK VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58 ; cascode, 0.05 uA/um as in vtoi
-XFD_A FK NB FM VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=5 m=5 ; feed, upper halves of five NB units
-XFD_B FM NB VSS VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=5 m=5 ; feed, lower halves
+XFD FK NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 mult=5 m=5 ; feed, five NB units
 XEG GB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate bus to VDD while EN is low
 
 * gate-bus slew boost: the bus holds about 90 pF, which the diode alone brings up in several us.
@@ -108,13 +107,14 @@ XTD DO HOLD DUMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XMD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; dump diode in weak inversion, near VL at I_ch
 
 * copy into the twin's diode
-XUK_A MK_A GB VDD VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=38 m=38 ; copy units, 38 against the diode's 8 units of W/L set N + 1 = 5, as the stacks run 6% weak
-XUK_B MK_B GB MK_A VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=38 m=38 ; same stack
-XUK_C KD GB MK_B VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=38 m=38 ; same stack
-XCK NSB VCAS KD VDD sky130_fd_pr__pfet_01v8_lvt W=96.52 L=1 ad=27.9908 as=27.9908 pd=193.62 ps=193.62 ; cascode of the copy, at the cascodes' density
-XND_A NSB NSB NN_A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24 ; twin diode, 72 twin units as 24 stacks of three: eight units' W/L on nine times their area
-XND_B NN_A NSB NN_B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24 ; same stacks
-XND_C NN_B NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24 ; same stacks
+XUK_A MK_A GB VDD VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=37 m=37 ; copy units, 37 against the diode's 8 units of W/L set N + 1 = 5, as the stacks run about 8% weak
+XUK_B MK_B GB MK_A VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=37 m=37 ; same stack
+XUK_C KD GB MK_B VDD sky130_fd_pr__pfet_01v8 W=2.45 L=16 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 mult=37 m=37 ; same stack
+XCK NSB VCAS KD VDD sky130_fd_pr__pfet_01v8_lvt W=93.98 L=1 ad=27.2542 as=27.2542 pd=188.54 ps=188.54 ; cascode of the copy, at the cascodes' density
+XND_A NSB NSB NN_A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 ; twin diode, 128 twin units as 32 stacks of four: eight units' W/L on 16 times their area
+XND_B NN_A NSB NN_B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 ; same stacks
+XND_C NN_B NSB NN_C VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 ; same stacks
+XND_D NN_C NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 ; same stacks
 * The twin's units go from triode to saturation when DIS rises, and the channel charge they
 * give back kicks NSB up. The bypass holds that kick to a few mV against the units' gates.
 XCN NSB VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 ; 4 pF NSB bypass
@@ -168,7 +168,6 @@ Cw_ENB ENB VSS 3f
 Cw_FB FB VSS 2f
 Cw_FD FD VSS 2f
 Cw_FK FK VSS 2f
-Cw_FM FM VSS 2f
 Cw_GB GB VSS 17f
 Cw_HOLD HOLD VSS 3f
 Cw_HOLD_N HOLD_N VSS 2.5f
@@ -191,10 +190,11 @@ Cw_MD_A MD_A VSS 2f
 Cw_MD_B MD_B VSS 2f
 Cw_MK_A MK_A VSS 2f
 Cw_MK_B MK_B VSS 2f
-Cw_NB NB VSS 3.5f
+Cw_NB NB VSS 3f
 Cw_NN_A NN_A VSS 2f
 Cw_NN_B NN_B VSS 2f
-Cw_NSB NSB VSS 8.5f
+Cw_NN_C NN_C VSS 2f
+Cw_NSB NSB VSS 9f
 Cw_S0 S0 VSS 2f
 Cw_S1 S1 VSS 2f
 Cw_S2 S2 VSS 2f

@@ -45,25 +45,24 @@ XRDC VDD SC VSS sky130_fd_pr__res_high_po w=2.85 l=1094.5 ; 125 kOhm, copy of XR
 XCP VDD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 ; 29 pF on PG, channel held on by V_SG near 1 V
 
 * bias outputs
-* NB is a cascoded diode of two units, each two nfet_01v8 W=23 L=20 in series, 1 uA a unit.
-* The DAC's feed repeats the stack and its cascode, so both run at one V_DS whatever VDD does.
-* A unit has the W/L of the former W=2 L=2 diode, so NB and the comparators' tails stay put.
+* NB is a cascoded diode of two units of nfet_01v8 W=11.5 L=20, 1 uA each, with the W/L of
+* the former W=2 L=2 diode, so NB and the comparators' tails stay where they were. The DAC's
+* feed repeats the unit and its cascode, so both run at one V_DS whatever VDD does.
 XMK NB NB NK VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, weak inversion at 0.05 uA/um, NK near 0.2 V
-XMN_A NK NB NM VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=2 m=2 ; NB diode, upper halves of two units
-XMN_B NM NB VSS VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=2 m=2 ; NB diode, lower halves
-XMPN_A PB NB PM VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; one NB unit, 1 uA into the PB diode
-XMPN_B PM NB VSS VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; lower half
+XMN NK NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 mult=2 m=2 ; NB diode, two units
+XMPN PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; one NB unit, 1 uA into the PB diode
 XMP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PB diode, 1 uA
 
 * start-up
-* XMSU pulls PG low while NB carries no current, which wakes the tail through the copy.
+* XMSU pulls PG low while no current flows into R_vi. XMS2 senses VR rather than NB, because
+* NB's gates take several us to charge and a kick held that long drove VR 45% high.
 * The weak pull-up is a stack of four L=7.9 devices: the kit's W=0.42, L=8..20 bin stops
 * ngspice at ss with a negative Pclm.
 XMS1 START ENB SU1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, 0.3 uA
 XMS4 SU1 ENB SU2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
 XMS5 SU2 ENB SU3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
 XMS6 SU3 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
-XMS2 START NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks up to 2 uA once running
+XMS2 START VR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; releases the kick once VR passes about 0.6 V
 XMS3 START ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds START low while EN is low
 XMSU PG START VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start-up kick, off (V_GS ~10 mV) once running
 
@@ -106,13 +105,11 @@ Cw_HT HT VSS 2f
 Cw_LB LB VSS 2f
 Cw_LB1 LB1 VSS 2f
 Cw_LT LT VSS 2f
-Cw_NB NB VSS 7f
+Cw_NB NB VSS 5.5f
 Cw_NBF NBF VSS 3f
 Cw_NK NK VSS 2f
-Cw_NM NM VSS 2f
 Cw_PB PB VSS 3f
 Cw_PG PG VSS 4.5f
-Cw_PM PM VSS 2f
 Cw_SC SC VSS 2f
 Cw_SR SR VSS 2f
 Cw_START START VSS 3f
@@ -123,7 +120,7 @@ Cw_TAIL TAIL VSS 2.5f
 Cw_VH VH VSS 3f
 Cw_VL VL VSS 2.5f
 Cw_VLH VLH VSS 2.5f
-Cw_VR VR VSS 2.5f
+Cw_VR VR VSS 3f
 Cw_VREF VREF VSS 2f
 .ends vtoi
 
@@ -177,25 +174,24 @@ XRDC VDD SC VSS sky130_fd_pr__res_high_po w=2.85 l=1094.5 ; 125 kOhm, copy of XR
 XCP VDD PGI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 ; 29 pF on PG, channel held on by V_SG near 1 V
 
 * bias outputs
-* NB is a cascoded diode of two units, each two nfet_01v8 W=23 L=20 in series, 1 uA a unit.
-* The DAC's feed repeats the stack and its cascode, so both run at one V_DS whatever VDD does.
-* A unit has the W/L of the former W=2 L=2 diode, so NB and the comparators' tails stay put.
+* NB is a cascoded diode of two units of nfet_01v8 W=11.5 L=20, 1 uA each, with the W/L of
+* the former W=2 L=2 diode, so NB and the comparators' tails stay where they were. The DAC's
+* feed repeats the unit and its cascode, so both run at one V_DS whatever VDD does.
 XMK NB NB NK VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, weak inversion at 0.05 uA/um, NK near 0.2 V
-XMN_A NK NB NM VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=2 m=2 ; NB diode, upper halves of two units
-XMN_B NM NB VSS VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 mult=2 m=2 ; NB diode, lower halves
-XMPN_A PB NB PM VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; one NB unit, 1 uA into the PB diode
-XMPN_B PM NB VSS VSS sky130_fd_pr__nfet_01v8 W=23 L=20 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; lower half
+XMN NK NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 mult=2 m=2 ; NB diode, two units
+XMPN PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; one NB unit, 1 uA into the PB diode
 XMP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PB diode, 1 uA
 
 * start-up
-* XMSU pulls PG low while NB carries no current, which wakes the tail through the copy.
+* XMSU pulls PG low while no current flows into R_vi. XMS2 senses VR rather than NB, because
+* NB's gates take several us to charge and a kick held that long drove VR 45% high.
 * The weak pull-up is a stack of four L=7.9 devices: the kit's W=0.42, L=8..20 bin stops
 * ngspice at ss with a negative Pclm.
 XMS1 START ENB SU1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, 0.3 uA
 XMS4 SU1 ENB SU2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
 XMS5 SU2 ENB SU3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
 XMS6 SU3 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
-XMS2 START NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks up to 2 uA once running
+XMS2 START VR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; releases the kick once VR passes about 0.6 V
 XMS3 START ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds START low while EN is low
 XMSU PGO START VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start-up kick, off (V_GS ~10 mV) once running
 
@@ -225,14 +221,12 @@ Cw_FAST FAST VSS 2.5f
 Cw_LB LB VSS 2f
 Cw_LB1 LB1 VSS 2f
 Cw_LT LT VSS 2f
-Cw_NB NB VSS 7f
+Cw_NB NB VSS 5.5f
 Cw_NBF NBF VSS 3f
 Cw_NK NK VSS 2f
-Cw_NM NM VSS 2f
 Cw_PB PB VSS 3f
 Cw_PGI PGI VSS 2.5f
 Cw_PGO PGO VSS 3f
-Cw_PM PM VSS 2f
 Cw_SC SC VSS 2f
 Cw_SR SR VSS 2f
 Cw_START START VSS 3f
@@ -242,6 +236,6 @@ Cw_SU3 SU3 VSS 2f
 Cw_TAIL TAIL VSS 2.5f
 Cw_VH VH VSS 3f
 Cw_VL VL VSS 2.5f
-Cw_VR VR VSS 2.5f
+Cw_VR VR VSS 3f
 Cw_VREF VREF VSS 1.5f
 .ends vtoi_open
