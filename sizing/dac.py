@@ -25,10 +25,13 @@ GM_ID = 6.0
 SIGMA_TARGET = 0.0034
 MAX_LENGTH = 20.0  # the kit's pfet_01v8 bins stop at L = 20.2 um
 
-# Bias
-NB_DENSITY = 0.5e-6 / 2  # A/um at L=2, the vtoi's NB diode (W=2 L=2, 1 uA)
-FEED_NB_UNITS = 10
-FEED_SIMULATED = 9.79e-6  # the ten feed devices at tt, 0.98 of NB each at their lower V_DS
+# Bias: the feed repeats vtoi's NB units (W=11.5 L=20, 1 uA) and their lvt cascode
+NB_UNIT = (11.5, 20)
+NB_UNIT_CURRENT = 1.984e-6 / 2  # VH/R_vi into two units
+LANDED_I16 = 9.549e-6  # dac bench at tt on the landed clock, whose trim centre it set
+FEED_NB_UNITS = 5
+FEED_CASCODE_DENSITY = 0.05e-6
+A_VT_N = 3.356e-3
 CASCODE_DENSITY = 0.07e-6
 I_CASCODE_BIAS = 1e-6
 UNIT_DROP = 0.35
@@ -36,21 +39,20 @@ CASCODE_DROP = 0.15
 VH = 1.0
 VL = 0.3
 
-# The trim bench at tt, with 55.65 diode units and the twin holding N = 4, ran code 16 in
-# 398.4 ns (2.5102 MHz), so the diode shrinks until 0.965 I(16) gives 400 ns.
-MEASURED_DIODE_UNITS = 55.65
-MEASURED_NS = 398.37
-
 # Gate capacitance of one unit's three devices at tt (operating point), above the table's
 # because the top devices of a stack sit in triode
 UNIT_CGG_SIMULATED = 0.737e-12
 
-# NMOS twin
-TWIN_UNIT = (0.42, 1.34)
-TWIN_DIODE_UNITS = 4
-NSB_BYPASS = 4e-12
+# NMOS twin. The diode has the W/L of eight units, built as stacks of four so that it holds
+# sixteen times their area. The stacks ran weak by about 8%, and with 37 copy units the dac
+# bench at tt gave a sink ratio of 4.9835, so the copy takes the whole number nearest to 5.
+TWIN_UNIT = (0.42, 6)
+TWIN_DIODE_UNITS = 8
+TWIN_STACK = 4
+MEASURED_COPY_UNITS = 37
+MEASURED_SINK_RATIO = 4.9835
+NSB_BYPASS = 4e-12 + 20e-12  # MIM and lvt MOS
 OXIDE_CAPACITANCE = 8.5e-15  # F/um^2, nfet_01v8
-KICK_SIMULATED = 4.6e-3  # NSB step at tt, the probe run of doc/img/discharge_before_after.png
 
 # Boost detector: one short device with the W/L of five units
 DETECTOR = (1.0, 3.9)
@@ -110,24 +112,25 @@ def main():
            f"{fraction:.2f} of a unit, base of {BASE_UNITS:.2f} units")
 
     # gate-bus diode and its feed
-    # The feed is ten copies of the NB diode, not one wide device: a W=16 feed sits in another
-    # bin of the kit, ran 19% high and moved I(16) by -1.9% at 85 C against NB.
-    estimate = FEED_SIMULATED / i_unit
-    print(f"# gate-bus diode: {FEED_NB_UNITS} feed devices give {FEED_SIMULATED * 1e6:.2f} uA at tt, "
-          f"{estimate:.2f} units")
-    needed = (MEASURED_NS - DELAY_NS) / (TARGET_NS - DELAY_NS) / AIM
-    diode_units = MEASURED_DIODE_UNITS / needed
-    # A fraction of a unit would sit in another bin of the kit, so the diode takes whole units
-    whole = round(diode_units)
-    print(f"# trim bench at tt: I(16) must move by {100 * (needed - 1):+.2f}%, so the diode holds "
-          f"{diode_units:.2f} units, {whole} whole")
+    # The feed is five of vtoi's NB units under an lvt cascode at vtoi's density, not one wide
+    # device: a W=16 feed sat in another bin of the kit, and without the cascode the feed's
+    # V_DS followed GB and VDD, which moved I(16) by 3.8% over the supply range.
+    feed = FEED_NB_UNITS * NB_UNIT_CURRENT
+    landed_unit = LANDED_I16 / units_16
+    whole = round(feed / landed_unit)
+    print(f"# gate-bus diode: {FEED_NB_UNITS} NB units give {feed * 1e6:.2f} uA, {feed / landed_unit:.2f} units "
+          f"at the landed I(16) of {LANDED_I16 * 1e6:.3f} uA, {whole} whole; vtoi's R_vi takes up the rest")
     report("XUD_*", "pfet_01v8", round(width, 2), length, f"{whole} diode units, m = mult = {whole}")
-    report("XFD_*", "nfet_01v8", 2, 2, f"diode feed, {FEED_NB_UNITS} copies of the NB diode")
-    # The twin's diode is four twin units against their mismatch, fed by four times the copy
-    # current, so every twin unit carries (N + 1) I_unit
-    copy_units = TWIN_DIODE_UNITS * (N_DISCHARGE + 1)
+    report("XFD", "nfet_01v8", NB_UNIT[0], NB_UNIT[1], f"diode feed, {FEED_NB_UNITS} NB units, m = mult = {FEED_NB_UNITS}")
+    report("XFC", "nfet_01v8_lvt", round(FEED_NB_UNITS * 1e-6 / FEED_CASCODE_DENSITY), 1,
+           f"feed cascode at {FEED_CASCODE_DENSITY * 1e6:.2f} uA/um, as vtoi's")
+    bus_vt = A_VT * math.sqrt(1 / (whole * unit_area) + 1 / (units_16 * unit_area))
+    print(f"# gate-bus diode against the units at code 16: threshold sigma {bus_vt * 1e3:.3f} mV, "
+          f"{100 * typical['gm_id'] * bus_vt:.3f}% of I(16)")
+    # The copy into the twin's diode gives each diode unit (N + 1) I_unit
+    copy_units = round(MEASURED_COPY_UNITS * (N_DISCHARGE + 1) / MEASURED_SINK_RATIO)
     report("XUK_*", "pfet_01v8", round(width, 2), length,
-           f"{copy_units} copy units into {TWIN_DIODE_UNITS} twin diode units, m = mult = {copy_units}")
+           f"{copy_units} copy units into {TWIN_DIODE_UNITS} twin units' W/L, m = mult = {copy_units}")
 
     # gate-bus capacitance and settling
     on_bus = whole + BASE_UNITS + 31 + copy_units
@@ -155,23 +158,32 @@ def main():
 
     # NMOS twin
     # When DIS rises the twin's units leave triode, and a third of their channel charge goes
-    # back onto NSB. The kick is that charge over NSB's capacitance, independent of the
-    # overdrive, so the units take the smallest gate that keeps gm/ID near 12, and a MIM
-    # bypass holds NSB.
+    # back onto NSB. L = 6 gives each unit 2.5 um^2 against mismatch, and 24 pF on NSB holds
+    # the larger kick to a few mV.
     sink_unit = (N_DISCHARGE + 1) * i_unit
     twin_width, twin_length = TWIN_UNIT
     twin = gmid.at_density("nfet_01v8", twin_length, sink_unit / twin_width)
     report("XS*", "nfet_01v8", twin_width, twin_length,
-           f"twin unit, {sink_unit * 1e9:.0f} nA, gm/ID {twin['gm_id']:.1f}, V_GS {twin['vgs']:.2f} V")
+           f"twin unit, {sink_unit * 1e9:.0f} nA, gm/ID {twin['gm_id']:.1f} (wide-device table), "
+           f"V_GS {twin['vgs']:.2f} V")
     report("XSB_F", "nfet_01v8", twin_width, round(twin_length / fraction, 2),
            f"{fraction:.2f} of a twin unit, by its length")
-    report("XND", "nfet_01v8", twin_width, twin_length, f"twin diode, m = mult = {TWIN_DIODE_UNITS}")
-    gate = twin_width * twin_length * OXIDE_CAPACITANCE
+    stacks = TWIN_DIODE_UNITS * TWIN_STACK
+    report("XND_*", "nfet_01v8", twin_width, twin_length,
+           f"twin diode, {stacks} stacks of {TWIN_STACK}: {TWIN_DIODE_UNITS} units' W/L, "
+           f"{stacks * TWIN_STACK} units' area")
+    unit_gate = twin_width * twin_length
+    diode_area = stacks * TWIN_STACK * unit_gate
     on_units = BASE_UNITS + 16
-    kick = on_units * gate * (2 / twin["gm_id"]) / 3 / (NSB_BYPASS + (BASE_UNITS + 31 + 4) * gate)
-    report("XCN", "cap_mim_m3_1", 44.7, 44.7,
-           f"NSB bypass {NSB_BYPASS * 1e12:g} pF: channel charge kicks about {kick * 1e3:.1f} mV, "
-           f"{KICK_SIMULATED * 1e3:g} mV simulated ({100 * twin['gm_id'] * KICK_SIMULATED:.0f}% of the sink)")
+    twin_vt = A_VT_N * math.sqrt(1 / diode_area + 1 / (on_units * unit_gate))
+    copy_sigma = typical["gm_id"] * A_VT * math.sqrt(1 / (copy_units * unit_area) + 1 / (on_units * unit_area))
+    print(f"# sink ratio at code 16: twin threshold sigma {twin_vt * 1e3:.3f} mV, "
+          f"{100 * twin['gm_id'] * twin_vt:.2f}% at gm/ID {twin['gm_id']:.1f}; copy {100 * copy_sigma:.3f}%")
+    gate = unit_gate * OXIDE_CAPACITANCE
+    kick = on_units * gate * (2 / twin["gm_id"]) / 3 / (NSB_BYPASS + (BASE_UNITS + 31 + diode_area / unit_gate) * gate)
+    report("XCN/XCNM", "mim + nfet_lvt", "44.7/20", "44.7/20",
+           f"NSB bypass {NSB_BYPASS * 1e12:g} pF (4 pF MIM, lvt MOS with m = 6): channel charge kicks about "
+           f"{kick * 1e3:.1f} mV")
     for name, units in (("XWB", BASE_UNITS), ("XW4", 16), ("XW3", 8), ("XW2", 4), ("XW1", 2), ("XW0", 1)):
         report(name, "nfet_01v8", max(0.42, round(0.125 * units, 2)), 0.15,
                f"twin code switch, W in proportion to {units:.4g} units")
@@ -200,7 +212,8 @@ def main():
     # headroom at ss, -20 C and 1.62 V
     cold = gmid.at_density("pfet_01v8", 4, density, corner="ss_cold")
     cold_cascode = gmid.at_density("pfet_01v8_lvt", 1, CASCODE_DENSITY, corner="ss_cold")
-    cold_feed = gmid.at_density("nfet_01v8", 2, NB_DENSITY, corner="ss_cold")
+    cold_feed = gmid.at_density("nfet_01v8", NB_UNIT[1], NB_UNIT_CURRENT / NB_UNIT[0], corner="ss_cold")
+    cold_feed_cascode = gmid.at_density("nfet_01v8_lvt", 1, FEED_CASCODE_DENSITY, corner="ss_cold")
     cold_twin = gmid.at_density("nfet_01v8", twin_length, sink_unit / twin_width, corner="ss_cold")
     unit_saturation = 2 / cold["gm_id"]
     cascode_saturation = 2 / cold_cascode["gm_id"]
@@ -209,11 +222,18 @@ def main():
     require(unit_saturation <= UNIT_DROP - 0.03, "units leave saturation at ss_cold")
     require(cascode_saturation <= CASCODE_DROP - 0.03, "cascodes leave saturation at ss_cold")
     gmid.headroom("units at VH", [("unit V_DS", UNIT_DROP), ("cascode V_DS", CASCODE_DROP), ("VH", VH)])
-    gmid.headroom("gate-bus diode", [("unit V_SG", cold["vgs"]), ("feed V_DS", 2 / cold_feed["gm_id"]),
-                                     ("EN switch", 0.01)])
+    # The feed's stack is the tightest in the block: at ss_cold and 1.62 V the cascode sits at the
+    # edge of saturation. The dac bench's supply sweep measures what that costs (0.32% at ss_cold),
+    # so this stack is printed with no margin asked of it.
+    gmid.headroom("gate-bus diode", [("unit V_SG", cold["vgs"]), ("feed V_DS", cold_feed["vgs"] - cold_feed_cascode["vgs"]),
+                                     ("cascode V_DS", 3 * 8.617e-5 * 253), ("EN switch", 0.01)], margin=-0.1)
     gmid.headroom("cascode bias", [("I_b R_c", UNIT_DROP), ("XMVC V_SG", cold_cascode["vgs"]),
-                                   ("feed V_DS", 2 / cold_feed["gm_id"]), ("EN switch", 0.01)])
-    gmid.headroom("twin at VL", [("twin V_DS", 2 / cold_twin["gm_id"]), ("switches", 0.05)], supply=VL)
+                                   ("XFB V_DS", 0.1), ("EN switch", 0.01)])
+    # The twin's units leave saturation in the last tens of mV of the discharge at ss_cold. Keeping
+    # them saturated would need the sink steered into a dump while DIS is low, about 38 uA; the
+    # clock bench's discharge ratio measures what the triode end costs.
+    gmid.headroom("twin at VL", [("twin V_DS", 2 / cold_twin["gm_id"]), ("switches", 0.05)], supply=VL,
+                  margin=-0.1)
 
     supply = i_16 + whole * i_unit + I_CASCODE_BIAS + copy_units * i_unit + DETECTOR_SIMULATED
     print(f"# supply at code 16: {supply * 1e6:.1f} uA")

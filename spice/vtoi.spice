@@ -45,9 +45,9 @@ XRDC VDD SC VSS sky130_fd_pr__res_high_po w=2.85 l=1094.5 ; 125 kOhm, copy of XR
 XCP VDD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 ; 29 pF on PG, channel held on by V_SG near 1 V
 
 * bias outputs
-* NB is a cascoded diode of two units of nfet_01v8 W=11.5 L=20, 1 uA each, with the W/L of
-* the former W=2 L=2 diode, so NB and the comparators' tails stay where they were. The DAC's
-* feed repeats the unit and its cascode, so both run at one V_DS whatever VDD does.
+* NB is a cascoded diode of two units of nfet_01v8 W=11.5 L=20 at 1 uA each, whose V_GS sits
+* a few mV above the former W=2 L=2 diode's, so the comparators' tails keep their current.
+* The DAC's feed repeats the unit and its cascode, so both run at one V_DS whatever VDD does.
 XMK NB NB NK VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, weak inversion at 0.05 uA/um, NK near 0.2 V
 XMN NK NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 mult=2 m=2 ; NB diode, two units
 XMPN PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; one NB unit, 1 uA into the PB diode
@@ -174,9 +174,9 @@ XRDC VDD SC VSS sky130_fd_pr__res_high_po w=2.85 l=1094.5 ; 125 kOhm, copy of XR
 XCP VDD PGI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 ; 29 pF on PG, channel held on by V_SG near 1 V
 
 * bias outputs
-* NB is a cascoded diode of two units of nfet_01v8 W=11.5 L=20, 1 uA each, with the W/L of
-* the former W=2 L=2 diode, so NB and the comparators' tails stay where they were. The DAC's
-* feed repeats the unit and its cascode, so both run at one V_DS whatever VDD does.
+* NB is a cascoded diode of two units of nfet_01v8 W=11.5 L=20 at 1 uA each, whose V_GS sits
+* a few mV above the former W=2 L=2 diode's, so the comparators' tails keep their current.
+* The DAC's feed repeats the unit and its cascode, so both run at one V_DS whatever VDD does.
 XMK NB NB NK VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, weak inversion at 0.05 uA/um, NK near 0.2 V
 XMN NK NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 mult=2 m=2 ; NB diode, two units
 XMPN PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.5 L=20 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; one NB unit, 1 uA into the PB diode
