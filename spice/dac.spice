@@ -118,7 +118,7 @@ XND_D NN_C NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd
 * The twin's units go from triode to saturation when DIS rises, and the channel charge they
 * give back kicks NSB up. The bypass holds that kick to a few mV against the units' gates.
 XCN NSB VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 ; 4 pF NSB bypass
-XCNM VSS NSB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 ; 20 pF more NSB bypass; lvt, so NSB near 0.85 V keeps the channel on
+XCNM VSS NSB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 ; 20 pF more NSB bypass, lvt so that NSB near 0.85 V keeps its channel on
 XES NSB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twin bus to VSS while EN is low
 
 * NMOS twin, five times the unit current

@@ -8,9 +8,9 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd
 * op-amp, first stage
 * The pair forces VH, not VREF, across R_vi: the degeneration of XMR and XMC takes 0.25 V
 * that VREF would leave XMR at ss and -20 C.
-XM1 D1 VR TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, 64 um^2 a side; a larger gate on VR costs phase margin
+XM1 D1 VR TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, 64 um^2 a side, as a larger gate on VR costs phase margin
 XM2 PG VH TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, 64 um^2 a side, gm/ID 17 at 1 uA
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, gm/ID 5 so its mismatch counts a quarter; V_SG near XMR's plus 0.25 V
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load at gm/ID 5, so its mismatch counts a quarter, V_SG near XMR's plus 0.25 V
 XM4 PG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, mirror of XM3
 XM5 TAIL NBF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 uA from NB
 
@@ -137,9 +137,9 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd
 * op-amp, first stage
 * The pair forces VH, not VREF, across R_vi: the degeneration of XMR and XMC takes 0.25 V
 * that VREF would leave XMR at ss and -20 C.
-XM1 D1 VR TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, 64 um^2 a side; a larger gate on VR costs phase margin
+XM1 D1 VR TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, 64 um^2 a side, as a larger gate on VR costs phase margin
 XM2 PGO VH TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, 64 um^2 a side, gm/ID 17 at 1 uA
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, gm/ID 5 so its mismatch counts a quarter; V_SG near XMR's plus 0.25 V
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load at gm/ID 5, so its mismatch counts a quarter, V_SG near XMR's plus 0.25 V
 XM4 PGO D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load, mirror of XM3
 XM5 TAIL NBF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 uA from NB
 
