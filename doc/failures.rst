@@ -200,3 +200,27 @@ The same deck simulated up to seven times
    command benches now share one run cache for each sign-off run, keyed on the deck without
    its comments and with the contents of every file it names. `signoff sim` of the trim bench
    at tt with its 20 samples went from 18.7 to 10.4 CPU-minutes, with the same figures.
+
+DAC feed following VDD
+   The gate bus GB follows VDD, and the feed from NB into it had no cascode, so the charge
+   current at code 16 rose by 3.8% from 1.62 to 1.98 V and the trimmed clock by 4.2% (finding
+   37). A longer feed alone did not help. The feed now sits under an lvt cascode at the NB
+   diode's density, and the current moves by 0.15% at tt and 0.32% at ss_cold over the range
+   (dac bench, signoff sim).
+
+Phase margin of 29 degrees in the degenerated V-to-I loop
+   A W = 16, L = 8 pair on VR with the W = 48 reference PMOS put the second pole near 250 kHz.
+   The pair is now W = 8, L = 8 with an lvt MOS capacitor of 29 pF on PG in place of the
+   Miller capacitor, which gives 62 degrees at tt (vtoi_loop bench).
+
+Start-up kick held by the NB stack
+   With the large capacitor on PG the start-up kick was released by NB, whose stacked long
+   gates (about 60 pF) took microseconds to charge. The kick lasted about 3 us, VR overshot by
+   45%, the charge current peaked at 18 uA and settling took about 30 us (startup bench at tt).
+   The kick is now released by VR, and NB is built from single W = 11.5, L = 20 units.
+
+Stacked twin diodes run weak
+   Diodes built as stacks of two, three and four long units set the sink ratio 3.7%, 6% and
+   about 8% high, because a stack's effective length is not the sum of its units'. The copy
+   went from 40 to 37 units, and the four-stack diode brings the ratio's sigma from 0.43% to
+   0.34% (dac bench, 20 samples at tt).

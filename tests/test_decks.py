@@ -136,7 +136,7 @@ def test_the_same_file_under_another_path_is_the_same_deck(tmp_path, fake_ngspic
     cache = str(tmp_path / "cache")
     for name in ("a", "b"):
         (tmp_path / name).mkdir()
-        (tmp_path / name / "cells.spice").write_text("R1 a 0 1k\n")
+        (tmp_path / name / "cells.spice").write_text(f"* The cells of bench {name}\nR1 a 0 1k\n")
     decks.run_all({str(tmp_path / "a" / "run"): DECK + f".include {tmp_path}/a/cells.spice\n"},
                   cache=cache)
     decks.run_all({str(tmp_path / "b" / "run"): DECK + f".include {tmp_path}/b/cells.spice\n"},

@@ -57,10 +57,12 @@ REUSED_FILE = "reused_from.txt"
 PATH_TOKEN = re.compile(r"""(?<![\w.$])(/[^\s"'(){}]+)""")
 INCLUDE_LINE = re.compile(r"""^\s*\.(?:include|inc|lib)\s+["']?([^\s"']+)""", re.M | re.I)
 _file_keys = {}
+COMMENT_LINE = re.compile(r"^\s*\*.*\n?", re.M)
 
 
 def file_key(path, seen=()):
-    """Hash of a file's contents and of every file it includes."""
+    """Hash of a file's contents, without the comment lines of a text file, and of every file
+    it includes."""
     path = os.path.realpath(path)
     stat = os.stat(path)
     memo = (path, stat.st_mtime_ns, stat.st_size)
@@ -69,7 +71,9 @@ def file_key(path, seen=()):
             content = handle.read()
         included = []
         if b"\0" not in content[:4096]:
-            for name in INCLUDE_LINE.findall(content.decode(errors="replace")):
+            text = COMMENT_LINE.sub("", content.decode(errors="replace"))
+            content = text.encode()
+            for name in INCLUDE_LINE.findall(text):
                 name = os.path.join(os.path.dirname(path), name)
                 if os.path.isfile(name):
                     included.append(name)
@@ -80,9 +84,6 @@ def file_key(path, seen=()):
         if os.path.realpath(name) not in seen + (path,):
             digest.update(file_key(name, seen + (path,)).encode())
     return digest.hexdigest()
-
-
-COMMENT_LINE = re.compile(r"^\s*\*.*\n?", re.M)
 
 
 def deck_key(deck):
