@@ -188,8 +188,8 @@ Noise output of 47 MB a corner
 Two threads in every ngspice run
    The CI run of 35f504a took 392.7 CPU-minutes against a budget of 180. ngspice is built with
    OpenMP and starts a second thread for the device loads, which spins beside the first, so
-   every run took about twice its CPU time while the slots counted it as one core. A held run
-   at tt took 19.5 CPU-seconds in 10.8 s. Every configuration now sets num_threads=1 (11.5
+   every run took about twice its CPU time while the slots counted it as one core. The held run of code 3
+   at tt, run by hand from the clock bench's folder, took 19.5 CPU-seconds in 10.8 s. Every configuration now sets num_threads=1 (11.5
    CPU-seconds, the same periods to 1e-8) and KLU (10.0), and the command benches refuse a
    deck without it. The clean-clone CI run of 29e7e6a took 131.7 CPU-minutes.
 

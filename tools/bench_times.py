@@ -75,17 +75,9 @@ def runs(spec):
 
 def table(spec):
     """{bench: {corner: minutes}} from a run's spec folder (build/signoff/NAME/spec)."""
-    if not os.path.isdir(spec):
-        raise FileNotFoundError(f"{spec} is not a run's spec folder")
-    found = defaultdict(lambda: defaultdict(float))
-    for bench in sorted(os.listdir(spec)):
-        path = os.path.join(spec, bench)
-        if not os.path.isdir(path):
-            continue
-        for run in sorted(os.listdir(path)):
-            corner = re.sub(r"_sample_\d+$", "", run)
-            label = corner + (" samples" if corner != run else "")
-            found[bench][label] += span(os.path.join(path, run)) / 60
+    found = {bench: {label: sum(span(folder) for folder in folders) / 60
+                     for label, folders in corners.items()}
+             for bench, corners in runs(spec).items()}
     if not found:
         raise ValueError(f"{spec} holds no bench runs")
     return found
