@@ -157,16 +157,38 @@ the comparators' offsets (signoff/pending).
 
 ## CI time
 
-The clean-clone CI run of 29e7e6a took 19.1 minutes on this 8-core machine and 131.7
-CPU-minutes in all (129.2 user and 2.5 sys, as `time` printed them), within the budget of 30
-minutes and 180 CPU-minutes. Every ngspice run is held to one thread (`num_threads=1` in each
-configuration's options), and the command benches run at most one ngspice run a core between
-them (dighop/benches/decks.py). A deck repeated within one sign-off run, such as the eight
-held codes of the clock, codes and hop benches or the trim at 27 C of every bench that trims,
-is simulated once and its outputs are copied to the other runs' folders with a note naming
-the first run. CI prints each bench's wall minutes and the CPU minutes of the ngspice runs
-that the command benches start (`tools/bench_times.py`). The decks that signoff runs itself
-(current, startup, dac, vtoi_loop and the cells' own benches) record no CPU time.
+The clean-clone CI run of 3979b33 took 19.1 minutes on this 8-core machine and 131.9
+CPU-minutes in all (129.7 user and 2.2 sys, as `time` printed them), within the budget of 30
+minutes and 180 CPU-minutes; the ngspice runs of the command benches took 95.5 of them. Every
+ngspice run is held to one thread (`num_threads=1` in each configuration's options), and the
+command benches run at most one ngspice run a core between them (dighop/benches/decks.py). A
+deck repeated within one sign-off run, such as the eight held codes of the clock, codes and hop
+benches or the trim at 27 C of every bench that trims, is simulated once and its outputs are
+copied to the other runs' folders with a note naming the first run, so such runs show 0.0 CPU
+minutes. The table gives each bench's wall minutes (benches sharing the cores) and the CPU
+minutes of the ngspice runs that the command benches start, from that run
+(`tools/bench_times.py`, which CI prints). A dash marks a deck that signoff runs itself, which records no CPU time.
+
+| Bench | Corner: wall minutes / ngspice CPU minutes |
+|---|---|
+| clock | ff_hot 4.7 / 5.8, ss_cold 3.5 / 5.4, tt 4.0 / 5.3 |
+| codes | ff_hot 2.9 / 0.0, ss_cold 2.7 / 0.0, tt 3.1 / 0.0, tt samples 16.8 / 17.4 |
+| current | tt 2.7 / - |
+| dac | ff_hot 0.3 / -, ss_cold 0.3 / -, tt 0.4 / -, tt samples 7.4 / - |
+| flow | tt 1.4 / - |
+| hop | ff_hot 8.5 / 4.4, ss_cold 9.6 / 5.4, tt 9.7 / 5.2 |
+| jitter | ff_hot 9.8 / 3.8, ss_cold 9.4 / 2.2, tt 12.0 / 5.4 |
+| logic | tt 0.0 / - |
+| model | ff_hot 6.5 / 2.3, ss_cold 7.2 / 2.1, tt 7.4 / 2.3 |
+| phase_noise | ff_hot 13.9 / 1.8, ss_cold 14.7 / 1.2, tt 16.0 / 2.7 |
+| reset | tt 0.0 / - |
+| startup | ff_hot 3.3 / -, ss_cold 2.2 / -, tt 2.9 / - |
+| trim | ff_hot_temp_-20 1.3 / 1.0, ff_hot_temp_-20 samples 7.8 / 7.2, ff_hot_temp_27 0.7 / 0.0, ff_hot_temp_85 0.8 / 0.3, ss_cold_temp_-20 0.8 / 0.6, ss_cold_temp_27 1.4 / 0.2, ss_cold_temp_85 1.1 / 0.5, ss_cold_temp_85 samples 7.4 / 7.3, tt_temp_-20 1.5 / 0.9, tt_temp_27 0.4 / 0.0, tt_temp_85 1.2 / 0.5 |
+| trim_supply | ff_hot 12.7 / 1.2, ss_cold 14.0 / 1.9, tt 13.5 / 1.4 |
+| vtoi_loop | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
+| bank_steps | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
+| comp_hi_noise | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
+| comp_lo_noise | ff_hot 0.0 / -, ff_hot_vdd_1.62 0.0 / -, ss_cold 0.0 / -, ss_cold_vdd_1.62 0.0 / -, tt 0.0 / -, tt_vdd_1.62 0.0 / - |
 
 ## Drawn core
 
