@@ -112,7 +112,7 @@ lfsr-stages:
 	@test -n "$(LFSR_RUN)" || { echo "set LFSR_RUN to the name of the run that made $(LFSR_PARAMS)"; false; }
 	$(PYTHON) tools/lfsr_stages.py --params '$(LFSR_PARAMS)' --run "$(LFSR_RUN)"
 
-# Datasheet tables and plots from the last sign-off run (build/signoff), which DATASHEET_RUN names
+# Datasheet tables and plots, and the README's Results table, from the last sign-off run (build/signoff), which DATASHEET_RUN names
 datasheet:
 	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the name of the run in build/signoff"; false; }
 	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)"

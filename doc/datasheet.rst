@@ -7,10 +7,11 @@ from VL to VH, a comparator at VH sets a latch, and the DAC's NMOS twin then dis
 bank at four times the charge current until a comparator at VL resets it. CLK rises at the
 start of every ramp. After one trim at 27 C the clock runs at 2.5 MHz in fixed mode. In
 hopping mode a 20-stage LFSR picks one of eight codes for every period, 2.125 to 3.000 MHz in
-125 kHz steps, which lowers the converter's spur by 18.2 to 18.5 dB (the model at the three
-corners, in the run that the tables below name). A code reaches the bank only
-at the bottom of a discharge, where every unit sits at the ramp's voltage, so each period is a
-whole period of one code and a hop moves no charge.
+125 kHz steps, which lowers the converter's spur near the fundamental (the model's spur
+reduction rows below). The reduction is the average power in the 9 kHz RBW over the model's
+record, as an RMS detector reads it; a peak detector with max hold reads a smaller reduction.
+A code reaches the bank only at the bottom of a discharge, where every unit sits at the ramp's
+voltage, so each period is a whole period of one code and a hop moves no charge.
 
 The bank and both comparators are drawn, and the clock's benches simulate their extracted
 netlists, with vtoi, the DAC and control from their schematics.
@@ -18,16 +19,17 @@ netlists, with vtoi, the DAC and control from their schematics.
 Pins
 ----
 
-=========  ==========  ===========================================================================
-Pin        Direction   Description
-=========  ==========  ===========================================================================
-VDD, VSS   supply      1.62 to 1.98 V
-VREF       analog in   1.20 V from the chip's reference, through up to 10 kOhm, no bypass needed
-EN         digital in  High runs the clock, low stops it at the end of the period in progress
-FIXED      digital in  High holds code 3 (2.5 MHz), low hops
-TRIM[4:0]  digital in  Trim code, static while EN is high, 16 is the untrimmed default
-CLK        digital out Rises at the start of every period, idles low while stopped, drives 0.5 pF
-=========  ==========  ===========================================================================
+=========  ===========  ===========================================================================
+Pin        Direction    Description
+=========  ===========  ===========================================================================
+VDD, VSS   supply       1.62 to 1.98 V
+VREF       analog in    1.20 V from the chip's reference, through up to 10 kOhm, no bypass needed
+EN         digital in   High runs the clock, low stops it at the end of the period in progress
+                        and, through RUN once the clock has stopped, resets the LFSR
+FIXED      digital in   High holds code 3 (2.5 MHz), low hops
+TRIM[4:0]  digital in   Trim code, static while EN is high, 16 is the untrimmed default
+CLK        digital out  Rises at the start of every period, idles low while stopped, drives 0.5 pF
+=========  ===========  ===========================================================================
 
 Operation
 ---------
@@ -47,7 +49,7 @@ in progress finish and the clock stops one whole period later, with CLK low, SAW
 the charge current steered into a dump. The biases stay on. When EN rises again the clock
 starts at once, with no DIS edge needed, and its first period is a whole period of code 3
 from the reset seed. After power-up a timer of about 12 us holds the clock stopped until the
-biases have settled.
+biases have settled. The sequencer's reset input is RUN of dighop_core, never the EN pin.
 
 Trim procedure
 --------------
@@ -86,8 +88,8 @@ trimmed code, combined into the fractional frequency noise and L(f) (doc/phase_n
 EN low stops the clock but leaves the biases, the comparators and the DAC on (the DAC's
 current goes to a dump), so the supply current while stopped is close to the running one.
 That figure is the analog blocks' own, because the startup bench co-simulates the sequencer,
-which then draws nothing. The current bench's whole clock, with the sequencer as kit cells,
-draws 47.4 uA while hopping at tt, in the same run.
+which then draws nothing. The supply current row is the current bench's whole clock while
+hopping, with the sequencer as kit cells.
 
 .. include:: datasheet_figures.rst
 

@@ -255,3 +255,9 @@ no requirement was eased. A second reading of the plan found cases 10 and 11, an
      - A row holds the window at 1.62 and 1.98 V, -20 and 85 C after a trim at 1.8 V and
        27 C. The supply term itself is not met yet.
      - trim_supply rows at every corner; supply_deviation in signoff/pending
+   * - 38
+     - The sequencer's reset drawn from EN. An EN fall mid-ramp then sets code 3 at once and
+       shortens that period's CLK pulse.
+     - Cut pulse at the top level
+     - The README and the datasheet name RUN of dighop_core as its reset.
+     - every bench, which resets it with RUN

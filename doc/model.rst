@@ -64,7 +64,9 @@ The same bench runs the whole clock held at each of the eight codes at the trimm
 prints the worst per-code mean period of the model against those runs (period_error_pct).
 The spectrum (dighop/spectrum.py) builds the converter's switch node from the model's CLK
 edges, 3.6 V for one third of each period from its rising edge, filters it by 2.2 µH and
-10 µF, and takes the peak in a 9 kHz resolution bandwidth between 0.6 and 1.4 times the
-fixed-mode frequency. The spur reduction is the fixed-mode peak less the hopping peak.
+10 µF, and takes the peak between 0.6 and 1.4 times the fixed-mode frequency of the average
+power in the 9 kHz RBW over the record, as an RMS detector reads it; a peak detector with max
+hold reads a smaller reduction. The spur reduction is the fixed-mode peak less the hopping
+peak.
 
 The LFSR stages that give the code were chosen with this model (see LFSR stages and code mapping).

@@ -20,7 +20,7 @@ slower than a period this gives
 where δv_H and δv_L are the comparators' input-referred noise at their trip points, which below
 100 kHz acts as a slow offset. A DAC unit that adds 1% to I_ch makes the ramp 1% shorter but
 the discharge longer, so it moves f by 0.75% at N = 4, and a twin unit that adds 1% to I_s moves
-f by 0.25%. The bench takes N from the two currents it measures (3.8 to 3.9 at the corners).
+f by 0.25%. The bench takes N from the two currents it measures (the table below gives it at each corner).
 
 The phase_noise bench (dighop/benches/phase_noise.py) trims the part at 27 C by the product's
 procedure, as the jitter bench does, and then runs benches/phase_noise.sp at the trimmed code,
@@ -58,9 +58,11 @@ so takes (N − 1)/N + 1/N = 1. Adding in amplitude is exact where a generator m
 currents the same way, and an upper bound otherwise. The bench prints two checks of this:
 
 - shared_sink_over_charge, the shared generators' fractional noise on I_s over that on I_ch at
-  10 kHz, which is 0.987 at tt.
+  10 kHz.
 - shared_sign_check, the fractional change of I_s over that of I_ch when 10 nA is pulled from
-  NB, which is 0.987 at tt. It must be positive, or the bench fails.
+  NB. It must be positive, or the bench fails.
+
+The table below gives both at each corner.
 
 A generator is put in the shared group when its fractional noise on the two currents agrees
 within a factor of 100 in power, and otherwise in the DAC's or the twin's own. The groups only
@@ -78,7 +80,7 @@ Left out of the estimate:
   noise cancels to first order.
 - The bias chain's path through the comparators' tails. The bench prints a bound on what it
   could add at 10 kHz, with its cross term against the same generator's current term taken at
-  full size (bias_via_comparators_bound_10khz, 2 to 3%).
+  full size (bias_via_comparators_bound_10khz, in the table below).
 - The fixed delays t_H + t_u, about 5% of the period, which would scale every weight by about
   0.95. The estimate reads about 0.4 dB high for it.
 - Noise folded down from around the clock's harmonics, which needs a periodic analysis.
@@ -127,13 +129,12 @@ control their schematics.
 
 .. include:: phase_noise_table.rst
 
-The flicker noise of the bias fold dominates at every corner and frequency. The NB diode in
-vtoi (XMN, W = 2, L = 2 at 1 µA) alone gives about three quarters of S_y, because the DAC's feed
-(XFD_0 to XFD_9, ten copies of that diode) mirrors its noise into the gate bus, and the feed's
-own devices give most of the rest of the shared group. The twin's diode (XND, four units of
-0.42 x 1.34) comes next, at about 5% through its weight of 1/N. The DAC's own units (118 µm²
-each) and the ladder are each below 1%. L(f) falls close to 30 dB a decade, which is flicker
-noise, and the comparators add 6 to 8% between them.
+comp_lo and the latch input that it drives give the largest share of S_y at every corner and
+offset, most of all at 1 kHz, and four of its extracted fingers are among the five largest
+devices. The shared bias chain comes next and grows with the offset, and the NB diode in vtoi
+(XMN, two units of W = 11.5, L = 20 at 1 µA) is its largest single device. The DAC's own
+units, the twin's own devices and the ladder each give 5% or less. L(f) falls by about 27 dB a
+decade, so flicker noise dominates.
 
 The table and the plot are generated from a sign-off run with
 

@@ -17,7 +17,7 @@ discharge, so every clock period is one whole period of one code.
    comp_hi (SAW > VH) -- SET --+                                           |
    comp_lo (SAW < VL) -- RST --+--> control: SR latch --> DIS -------------+
                                                       +--> CLK = not DIS --> converter
-   sequencer (LFSR, decoder) <-- DIS, FIXED, EN ------> T[6:0]
+   sequencer (LFSR, decoder) <-- DIS, FIXED, RUN -----> T[6:0]
 ```
 
 The DAC current charges the bank from VL to VH. At VH the latch sets DIS, and the DAC's NMOS
@@ -26,13 +26,14 @@ complement of DIS while the clock runs, so it rises at the start of each ramp. T
 registers its next code on the rising edge of DIS, and the units of that code join or leave
 the ramp at the bottom, where they sit at the same voltage as SAW.
 
-EN acts only at period boundaries, through a run register in control that takes EN on the
-rising edge of DIS. A stop lets the discharge in progress finish and leaves CLK low, with
-SAW held at VL and the charge current steered into a dump. A start needs no DIS edge: run
+EN acts only at period boundaries, through a register in control whose output, RUN, takes EN
+on the rising edge of DIS. A stop lets the discharge in progress finish and leaves CLK low, with
+SAW held at VL and the charge current steered into a dump. A start needs no DIS edge: RUN
 rises as soon as EN is high, which releases SAW and the current together and raises CLK, so
 the first period after a start is a whole one of the reset code. The biases stay powered
-through a stop, and after power-up a timer of about 12 us holds run low until they have
-settled. The sequencer is held in reset while run is low.
+through a stop, and after power-up a timer of about 12 us holds RUN low until they have
+settled. The sequencer's reset input is RUN of dighop_core, never the EN pin. It is held in
+reset while RUN is low, so it restarts from its seed with the clock.
 
 ## Pins
 
@@ -40,7 +41,7 @@ settled. The sequencer is held in reset while run is low.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | analog in | 1.20 V from the chip's reference, through up to 10 kOhm |
-| EN | digital in | High runs the clock. Low stops it at the end of the period in progress, with CLK low and SAW at VL, and resets the LFSR. May change at any time |
+| EN | digital in | High runs the clock, and may change at any time. Low stops it at the end of the period in progress, with CLK low and SAW at VL, and, through RUN once the clock has stopped, resets the LFSR |
 | FIXED | digital in | High holds code 3 (2.5 MHz), low hops |
 | TRIM[4:0] | digital in | Trim code, static while EN is high. 16 is the untrimmed default |
 | CLK | digital out | Rises at the start of every period and idles low while stopped, drives 0.5 pF |
@@ -49,111 +50,114 @@ settled. The sequencer is held in reset while run is low.
 
 The bank and both comparators are simulated from their extracted layouts in every bench, and
 vtoi, dac and control from their schematics (transistor netlists with estimated wire loads).
-Every figure below comes from one run, the CI run of commit 3ec5eca in a fresh clone beside
-this one (`.ci/run` with an empty HOME, which runs `signoff run` on every configuration) at the
-tt, ss_cold and ff_hot corners. Each gives the worst corner, and the mismatch rows the worst
-of their samples at tt. doc/datasheet.rst gives every row at every corner from the same run.
+The table below is written by tools/datasheet.py (`make datasheet`) from the clean-clone CI run
+that it names, at the tt, ss_cold and ff_hot corners. Each row gives its worst figure and where
+it fell: the largest against a maximum, the smallest against a minimum, and both ends for a
+row with two limits or none. A mismatch row gives the worst of its samples, or the statistic
+that it judges over them. doc/datasheet.rst gives every row at every corner from the same run,
+and signoff/pending lists every missed row with its reason.
 
-| Row | Limit | Worst figure | Where | Netlist |
-|---|---|---|---|---|
-| Whole clock, wrong or missing periods, EN dropped four times | 0 | 0 | every corner | extracted core |
-| Net discharge over charge current (project row) | 3.6 to 4.4 | 3.814 to 4.044 | ss_cold, ff_hot | extracted core |
-| Fixed-mode frequency after trim at 27 C, -20 to 85 C | 2.375 to 2.625 MHz | 2.453 to 2.575 MHz | ss_cold 85 C, ff_hot -20 C | extracted core |
-| Untrimmed frequency at code 16 (reported) | none | 1.958 to 3.414 MHz | ss_cold, ff_hot | extracted core |
-| Charge current at code 0 against code 16 | at most -25% | -29.9% | ff_hot | schematic |
-| Charge current at code 31 against code 16 | at least +25% | +28.0% | ff_hot | schematic |
-| Largest trim step | at most 2% | 1.899% | tt | schematic |
-| Largest trim step, 20 mismatch samples | at most 2% | 1.967% | tt | schematic |
-| Smallest trim step, 20 mismatch samples | at least 0% | 1.834% | tt | schematic |
-| Period step against nominal | 0.6 to 1.4 | 1.103 to 1.240 | tt, ff_hot | extracted core |
-| Period step, 10 mismatch samples | 0.6 to 1.4 | 1.098 to 1.213 | tt | extracted core |
-| Shortest of 128 hops against the code-7 period | at least 0.98 | 0.9999 | ff_hot | extracted core |
-| Codes visited in 128 hops | 8 | 8 | every corner | extracted core |
-| RMS period jitter, .noise estimate, 100 kHz to 10 GHz | at most 300 ps | 237.9 ps | ff_hot | extracted core |
-| Supply current, 1.8 V, 27 C | at most 60 uA | 47.4 uA | tt | extracted core |
-| Spur reduction, 9 kHz RBW at the converter's output | at least 14 dB (stretch 17 dB) | 18.21 dB | ss_cold | model |
-| Model's per-code mean period against the transistors | at most 2% | 1.35% | ss_cold | model against extracted core |
-| Sequencer bench failures, cycles checked | 0, at least 2,000 | 0, 2,181 | | RTL in the model |
-| Sequencer outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
-| Sequencer setup and hold slack, 5% derate | at least 0 ns | 23.72 ns, 0.225 ns | ss_n40C_1v60, ff_n40C_1v95 | routed layout |
-| Sequencer detailed-route violations | 0 | 0 | | routed layout |
-| V-to-I phase margin | at least 45 deg | 75.0 deg | ff_hot | schematic |
-| V-to-I gain margin | at least 10 dB | 13.4 dB | ss_cold | schematic |
-| Start-up from a supply ramp, and from EN after a 5 us stop | at most 50 us | 24.5 us | ss_cold | extracted core |
-| Bank: worst capacitance step against its nominal share | at most 40% | 28.3% | ff_hot | extracted bank |
-| comp_hi: trip-point noise over the code-0 slope | at most 300 ps | 126.1 ps | ff_hot | extracted comp_hi |
-| comp_lo: trip-point noise over the code-0 slope | at most 300 ps | 123.0 ps | ff_hot | extracted comp_lo |
-| comp_hi, allocation (project row) | at most 0.30 mV | 0.234 mV | ff_hot | extracted comp_hi |
-| comp_lo, allocation (project row) | at most 0.30 mV | 0.229 mV | ff_hot | extracted comp_lo |
-| comp_lo, allocation at 1.62 V (project row) | at most 0.30 mV | 0.251 mV | ff_hot | extracted comp_lo |
+<!-- Generated by tools/datasheet.py from the clean-clone CI run of 00de948; edit the script, not this table. -->
 
-The trim codes on the extracted core are 2 at ff_hot, 15 at tt and 31 at ss_cold (unclipped),
-so the slow corner sits at the top of the DAC's range. The first period after a start or
-restart is within 1.2% of its code's held period. The jitter stretch goal of 150 ps is missed
-at every corner (154.3 to 237.9 ps), and the spur's stretch goal of 17 dB is met at every
-corner (18.21 to 18.50 dB).
+Every figure in this table comes from the clean-clone CI run of 00de948.
+
+| Row | Limit | Worst figure | Where | Status | From |
+|---|---|---|---|---|---|
+| Whole clock, wrong or missing periods, typical corner | at most 0 | 0 | tt | met | extracted core |
+| Whole clock, wrong or missing periods, every corner | at most 0 | 0 | every corner | met | extracted core |
+| Fixed-mode frequency after trim at 27 C, over temperature | 2.375 to 2.625 MHz | 2.4674 to 2.5638 MHz | ss_cold 85 C and ff_hot -20 C | met | extracted core |
+| Fixed-mode frequency at the default trim code 16 (reported spread) | none | 1.992 to 3.4035 MHz | ss_cold 85 C and ff_hot -20 C | reported | extracted core |
+| Charging current at code 0 against code 16 | at most -25 % | -29.887 % | ff_hot | met | schematic |
+| Charging current at code 31 against code 16 | at least 25 % | 27.983 % | ff_hot | met | schematic |
+| Largest trim step, share of the current at code 16 | at most 2 % | 1.9058 % | ss_cold | met | schematic |
+| Smallest trim step, share of the current at code 16 | at least 0 % | 1.8444 % | ff_hot | met | schematic |
+| Largest trim step under mismatch | at most 2 % | 1.9993 % | tt, sample 19 | met | schematic |
+| Smallest trim step under mismatch | at least 0 % | 1.8242 % | tt, sample 4 | met | schematic |
+| Smallest period step against its nominal | at least 0.6 | 1.1081 | ss_cold | met | extracted core |
+| Largest period step against its nominal | at most 1.4 | 1.2576 | ff_hot | met | extracted core |
+| Smallest period step under mismatch | at least 0.6 | 1.1067 | tt, sample 9 | met | extracted core |
+| Largest period step under mismatch | at most 1.4 | 1.2242 | tt, sample 10 | met | extracted core |
+| Shortest of 128 hop periods against the code-7 fixed-mode period | at least 0.98 | 0.9999 | ss_cold | met | extracted core |
+| Codes visited in the 128 hops from the reset seed | at least 8 | 8 | every corner | met | extracted core |
+| Peak near the fundamental in 9 kHz RBW, fixed minus hopping (model) | at least 14 dB | 18.243 dB | ss_cold | met | model |
+| Spur reduction, stretch goal (model) | at least 17 dB (stretch) | 18.243 dB | ss_cold | met (stretch) | model |
+| Worst per-code mean period, model against transistors | at most 2 % | 1.9912 % | ss_cold | met | model |
+| RMS period jitter, .noise estimate | at most 300 ps | 234.56 ps | ff_hot | met | extracted core |
+| RMS period jitter, stretch goal | at most 150 ps (stretch) | 234.56 ps | ff_hot | missed (stretch) | extracted core |
+| Supply current with the sequencer as transistors, 1.8 V, 27 C | at most 60 uA | 46.023 uA | tt | met | extracted core |
+| V-to-I loop phase margin | at least 45 deg | 61.843 deg | ss_cold | met | schematic |
+| V-to-I loop gain margin | at least 10 dB | 17.544 dB | ff_hot | met | schematic |
+| From a supply ramp to a settled clock | at most 50 us | 26.767 us | ss_cold | met | extracted core |
+| Sequencer bench failures | at most 0 | 0 |  | met | RTL |
+| Clock cycles checked by the sequencer bench | at least 2000 | 2181 |  | met | RTL |
+| Sequencer outputs unknown after reset (Icarus) | at most 0 | 0 |  | met | RTL and gates |
+| Worst setup slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 23.721 ns |  | met | routed layout |
+| Worst hold slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 0.225 ns |  | met | routed layout |
+| Detailed-route violations of the sequencer | at most 0 | 0 |  | met | routed layout |
+| Smallest net discharge current over the charge current, any code | at least 3.6 | 3.9482 | ss_cold | met | extracted core |
+| Largest net discharge current over the charge current, any code | at most 4.4 | 4.0488 | ff_hot | met | extracted core |
+| Trimmed frequency at 85 C, 10 mismatch samples, slow and cold corner | 2.375 to 2.625 MHz | 2.4359 to 2.4681 MHz | ss_cold 85 C, sample 4 and ss_cold 85 C, sample 2 | met | extracted core |
+| Mismatch samples whose trim ran out of range, slow and cold corner | at most 0 | 1 | ss_cold 85 C, sample 4 | missed | extracted core |
+| Trimmed frequency at -20 C, 10 mismatch samples, fast and hot corner | 2.375 to 2.625 MHz | 2.5092 to 2.5642 MHz | ff_hot -20 C, sample 6 and ff_hot -20 C, sample 2 | met | extracted core |
+| Mismatch samples whose trim ran out of range, fast and hot corner | at most 0 | 0 | every sample | met | extracted core |
+| Lowest fixed-mode frequency at 1.62 and 1.98 V, -20 and 85 C, after trim at 1.8 V and 27 C | at least 2.375 MHz | 2.4339 MHz | ss_cold | met | extracted core |
+| Highest fixed-mode frequency at 1.62 and 1.98 V, -20 and 85 C, after trim at 1.8 V and 27 C | at most 2.625 MHz | 2.5688 MHz | tt | met | extracted core |
+| Trimmed frequency at 1.62 or 1.98 V against 1.8 V, 27 C, the budget's share | at most 0.5 % (stretch) | 0.56181 % | ss_cold | missed (stretch) | extracted core |
+| Charge current at code 16, sigma over mean: op-amp, R_vi and the folds to the gate bus | at most 0.0037 | 0.0025861 | tt, sigma/mean of 20 samples | met | schematic |
+| V-to-I op-amp offset (VR against VH), sigma | at most 1.3 mV | 0.78541 mV | tt, sigma of 20 samples | met | schematic |
+| Sink over charge current at code 16, sigma over mean | at most 0.004 | 0.0034186 | tt, sigma/mean of 20 samples | met | schematic |
+| Charge current at code 16 at 1.98 V against 1.62 V | -0.5 to 0.5 % | 0.10488 to 0.32455 % | ff_hot and ss_cold | met | schematic |
+| Sink ratio at code 16 at 1.98 V against 1.62 V | -0.5 to 0.5 % | 0.042185 to 0.16335 % | ff_hot and ss_cold | met | schematic |
+| Code-3 period, sigma over mean, 10 mismatch samples | at most 0.0055 (stretch) | 0.015739 | tt, sigma/mean of 10 samples | missed (stretch) | extracted core |
+| Phase noise L(f) at 1 kHz, .noise estimate, trimmed at 27 C | none | -46.492 to -46.482 dBc/Hz | tt and ff_hot | reported | extracted core |
+| Phase noise L(f) at 10 kHz, .noise estimate, trimmed at 27 C | none | -73.603 to -73.492 dBc/Hz | ff_hot and ss_cold | reported | extracted core |
+| Phase noise L(f) at 100 kHz, .noise estimate, trimmed at 27 C | none | -101.12 to -99.071 dBc/Hz | ff_hot and ss_cold | reported | extracted core |
+| RMS fractional frequency error, 100 Hz to 100 kHz, .noise estimate | none | 286.37 to 307.54 ppm | ff_hot and ss_cold | reported | extracted core |
+| Oscillator figure of merit at 1 kHz, with the analog supply power at mid-ramp | none | -126.66 to -124.94 dB | ss_cold and ff_hot | reported | extracted core |
+| Share of S_y at 10 kHz from the largest single device (named in the bench's log) | none | 0.18824 to 0.21113 | ff_hot and ss_cold | reported | extracted core |
+| Worst step of the bank's capacitance between adjacent codes, off its nominal (0.6 to 1.4 of nominal) | at most 40 % | 28.339 % | ff_hot | met | extracted bank |
+| comp_hi's share of the RMS period jitter, .noise estimate | at most 300 ps | 126.05 ps | ff_hot | met | extracted comp_hi |
+| comp_hi's allocation of the jitter budget, input-referred noise at its trip point | at most 0.3 mV | 0.23437 mV | ff_hot | met | extracted comp_hi |
+| comp_lo's share of the RMS period jitter, .noise estimate | at most 300 ps | 122.96 ps | ff_hot | met | extracted comp_lo |
+| comp_lo's allocation of the jitter budget, input-referred noise at its trip point | at most 0.3 mV | 0.22864 mV | ff_hot | met | extracted comp_lo |
+| comp_lo's allocation of the jitter budget at 1.62 V, every corner | at most 0.3 mV | 0.2505 mV | ff_hot 1.62 V | met | extracted comp_lo |
+
+<!-- End of the generated table -->
+
+The first period after a start or restart is a whole period of its code, and differs a little
+from the settled ones because its ramp starts from VL itself. The datasheet gives the trim code
+that the procedure sets at each corner, from the same run.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the bench trims the part at 27 C, takes each comparator's output
 noise at its trip point from .noise, integrated from 100 kHz to 10 GHz, refers it to the input
 through the comparator's gain, and divides by the ramp's slope at code 0. Noise below
-100 kHz is left to the phase-noise budget, which is not built yet.
+100 kHz is the phase-noise bench's, also an estimate from .noise (doc/phase_noise.rst).
 
-Two blocks draw more than the plan's budget table gave them: the DAC about 21 uA at code 16
-(its gate-bus feed alone is 9.8 uA) and comp_hi about 10 uA. The whole clock, sequencer
-included, stays at 47.4 uA. EN low stops the clock but not the biases, so the clock draws
-46.1 uA while stopped at tt (startup bench, the analog blocks alone).
+EN low stops the clock but not the biases, so the clock draws about its running current while
+stopped. The datasheet gives that figure from the startup bench, which holds the analog blocks
+alone.
 
 The crossings of the specification's ranges (slow and cold with low passives, fast and hot at
 1.62 V with high passives, and the ladder's poly and n-diffusion at opposite limits) are run by
 `make crossings`, outside CI, and recorded in doc/crossings.rst.
 
-## Trim procedure, trim yield, supply and phase noise
+## Trim and bias chain
 
-The trim is now two measurements at 27 C (doc/datasheet.rst, Trim procedure): at code 16, then
-at the computed code, keeping whichever of it and its two predicted neighbours lands closest to
-the aim. In the clean-clone CI run of 9be96ca it trims tt to code 15, ss_cold to 31 (clipped)
-and ff_hot to 1, and the trimmed frequency reads 2.453 to 2.529 MHz over -20 to 85 C at every
-corner (the table above still gives the one-shot trim of 3ec5eca). The same run gave:
+The part is trimmed with two measurements at 27 C (doc/datasheet.rst, Trim procedure): at code
+16, then at the computed code, keeping whichever of it and its two predicted neighbours lands
+closest to the aim. dighop/trim.py is that procedure, and every bench that trims runs it. The
+trim-yield rows hold ten mismatch samples in the window at ss_cold and 85 C and at ff_hot and
+-20 C, and the supply rows hold the trimmed clock at 1.62 and 1.98 V.
 
-| Row | Limit | Figure | Netlist |
-|---|---|---|---|
-| Trimmed at 85 C, 10 mismatch samples at ss_cold | 2.375 to 2.625 MHz | 2.271 to 2.461 MHz, 5 outside, 8 clipped at code 31 (pending) | extracted core |
-| Trimmed at -20 C, 10 mismatch samples at ff_hot | 2.375 to 2.625 MHz | all 10 inside, 2 clipped at code 0 (pending) | extracted core |
-| Code-3 period, sigma/mean of 10 samples at tt (stretch) | 0.55% | 4.88% | extracted core |
-| Trimmed at 1.8 V and 27 C, then at 1.62 and 1.98 V, -20 and 85 C | 2.375 to 2.625 MHz | 2.421 to 2.591 MHz | extracted core |
-| Supply deviation at 27 C, 1.62 or 1.98 V against 1.8 V (stretch) | 0.5% | 2.06 to 2.38% | extracted core |
-| Phase noise at 1, 10 and 100 kHz, .noise estimate (printed) | none | -35.7 to -37.4, -63.9 to -65.5, -93.1 to -94.6 dBc/Hz | extracted core |
-| RMS fractional frequency error, 100 Hz to 100 kHz (printed) | none | 734 to 881 ppm | extracted core |
-
-The tables above are from the circuits of 3ec5eca. doc/phase_noise.rst gives their
-phase-noise budget, in which the NB diode of vtoi takes about three quarters of S_y.
-
-## Matched bias chain
-
-The bias chain of vtoi and the DAC has since been matched to the trim-yield budget (commit
-d1019eb, merged as 8da11e0). The op-amp forces VH across R_vi (504 kOhm), with the reference
-PMOS and its copy degenerated by 125 kOhm each. The NB diode and the DAC's feed are long units
-(W = 11.5, L = 20) under lvt cascodes, so the feed no longer follows VDD. The twin's units are
-W = 0.42, L = 6, with a diode of 32 stacks of four and a 24 pF bypass on NSB. The comparators
-are not resized yet. Figures from `signoff sim signoff/dighop.toml BENCH --corner C` on that
-commit, with each row's own samples:
-
-| Figure | Budget or limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Trim code | 0 to 31 | 15 | 30 | 2 |
-| Charge current at code 16, sigma/mean, 20 samples | 0.37% | 0.259% | | |
-| Op-amp offset, sigma, 20 samples | 1.3 mV | 0.785 mV | | |
-| Twin's sink ratio, sigma/mean, 20 samples | 0.4% | 0.342% | | |
-| Charge current over 1.62 to 1.98 V | 0.5% | +0.15% | +0.32% | +0.10% |
-| Trimmed clock over 1.62 to 1.98 V, 27 C (stretch) | 0.5% | 0.44% | 0.56% | 0.22% |
-| Code-3 period, sigma/mean, 10 samples | 0.55% | 1.57% | | |
-| Trim samples in the window (85 C at ss_cold, -20 C at ff_hot) | 10 of 10 | | 10, one clipped | 10, none clipped |
-| Supply current | 60 uA | 46.02 uA | | |
-
-The slow corner's trim code sits one code below the top and the fast corner's two above the
-bottom, so the two keep about equal headroom. What is left of the period's spread is mostly
-the comparators' offsets (signoff/pending).
+The bias chain of vtoi and the DAC is matched to the trim-yield budget. The op-amp forces VH
+across R_vi (504 kOhm), with the reference PMOS and its copy degenerated by 125 kOhm each. The
+NB diode and the DAC's feed are long units (W = 11.5, L = 20) under lvt cascodes, so the feed
+does not follow VDD. The twin's units are W = 0.42, L = 6, with a diode of 32 stacks of four
+and a 24 pF bypass on NSB. The comparators are not yet sized for offset, and their offsets are
+most of what is left of the period's spread (doc/trim_yield.rst, signoff/pending).
+doc/phase_noise.rst gives the phase-noise budget, with its figures from the same run as the
+table above.
 
 ## CI time
 
@@ -243,8 +247,8 @@ sequencer's gate netlist for the reset test):
     make test
 
 The real-number model's LFSR comparison, outside CI, from a sign-off run's model parameters
-(doc/lfsr_stages.rst), the datasheet's tables and plots from the last sign-off run
-(doc/datasheet.rst), and the sequencer's OpenROAD flow into build/flow:
+(doc/lfsr_stages.rst), the datasheet's tables and plots and the Results table above from the
+last sign-off run (doc/datasheet.rst), and the sequencer's OpenROAD flow into build/flow:
 
     make lfsr-stages LFSR_RUN="the run's name"
     make datasheet DATASHEET_RUN="the run's name"
