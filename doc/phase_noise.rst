@@ -20,7 +20,8 @@ slower than a period this gives
 where δv_H and δv_L are the comparators' input-referred noise at their trip points, which below
 100 kHz acts as a slow offset. A DAC unit that adds 1% to I_ch makes the ramp 1% shorter but
 the discharge longer, so it moves f by 0.75% at N = 4, and a twin unit that adds 1% to I_s moves
-f by 0.25%. The bench takes N from the two currents it measures (the table below gives it at each corner).
+f by 0.25%. The bench takes N from the two currents it measures (the table below gives it at
+each corner).
 
 The phase_noise bench (dighop/benches/phase_noise.py) trims the part at 27 C by the product's
 procedure, as the jitter bench does, and then runs benches/phase_noise.sp at the trimmed code,
@@ -129,12 +130,13 @@ control their schematics.
 
 .. include:: phase_noise_table.rst
 
-comp_lo and the latch input that it drives give the largest share of S_y at every corner and
-offset, most of all at 1 kHz, and four of its extracted fingers are among the five largest
-devices. The shared bias chain comes next and grows with the offset, and the NB diode in vtoi
-(XMN, two units of W = 11.5, L = 20 at 1 µA) is its largest single device. The DAC's own
-units, the twin's own devices and the ladder each give 5% or less. L(f) falls by about 27 dB a
-decade, so flicker noise dominates.
+comp_lo and the latch input that it drives give the largest share of S_y at 1 and 10 kHz at
+every corner, most of all at 1 kHz, and four of its extracted fingers are among the five
+largest devices at 10 kHz. comp_hi comes next at 1 kHz. The shared bias chain grows with the
+offset: it is second at 10 kHz at every corner and largest at 100 kHz at ss_cold. The NB diode
+in vtoi (XMN, two units of W = 11.5, L = 20 at 1 µA) is the chain's largest single device. The
+DAC's own units, the twin's own devices and the ladder each give 5% or less. L(f) falls by
+about 27 dB a decade, so the noise is mostly flicker noise.
 
 The table and the plot are generated from a sign-off run with
 

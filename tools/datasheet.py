@@ -117,18 +117,23 @@ def rst_table(header, lines):
     return "\n".join(text + [rule])
 
 
-def row_table(run):
-    lines = []
+def every_row(run):
+    """Each row of every configuration with its bench and its figures; a row without one fails."""
     for config in CONFIGS:
         values = values_of(run, config)
         for row in rows_of(config):
-            bench = row["figure"].split(".")[0]
             records = values.get(row["name"], [])
             if not records:
                 raise ValueError(f"{config}: row {row['name']} has no figure in the run")
-            lines.append([row.get("about", row["name"]), limit_text(row), row.get("unit", "")]
-                         + [corner_text(records, corner) for corner in CORNERS]
-                         + [samples_text(records), status(row, records), SOURCES.get(bench, CORE)])
+            yield row, row["figure"].split(".")[0], records
+
+
+def row_table(run):
+    lines = []
+    for row, bench, records in every_row(run):
+        lines.append([row.get("about", row["name"]), limit_text(row), row.get("unit", "")]
+                     + [corner_text(records, corner) for corner in CORNERS]
+                     + [samples_text(records), status(row, records), SOURCES.get(bench, CORE)])
     return rst_table(["Row", "Limit", "Unit"] + list(CORNERS) + ["Mismatch", "Status", "From"],
                      lines)
 
@@ -247,20 +252,14 @@ def readme_table(run):
     """Markdown table of every row's worst figure."""
     lone = benches_without_corners()
     lines = ["| Row | Limit | Worst figure | Where | Status | From |", "|---|---|---|---|---|---|"]
-    for config in CONFIGS:
-        values = values_of(run, config)
-        for row in rows_of(config):
-            bench = row["figure"].split(".")[0]
-            records = values.get(row["name"], [])
-            if not records:
-                raise ValueError(f"{config}: row {row['name']} has no figure in the run")
-            figure, where = worst_text(row, records)
-            if bench in lone:
-                where = ""
-            unit = f" {row['unit']}" if row.get("unit") else ""
-            cells = [row.get("about", row["name"]), limit_words(row), figure + unit, where,
-                     status(row, records), SOURCES.get(bench, CORE)]
-            lines.append("| " + " | ".join(cells) + " |")
+    for row, bench, records in every_row(run):
+        figure, where = worst_text(row, records)
+        if bench in lone:
+            where = ""
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        cells = [row.get("about", row["name"]), limit_words(row), figure + unit, where,
+                 status(row, records), SOURCES.get(bench, CORE)]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
