@@ -71,7 +71,7 @@ def test_where_text():
     assert datasheet.where_text({"where": "tt vdd=1.62"}) == "tt 1.62 V"
     assert datasheet.where_text({"where": "ff_hot"}) == "ff_hot"
     assert datasheet.where_text({"where": "tt, sigma of 20 samples"}) == "tt, sigma of 20 samples"
-    for garbled in ("tt temp=85 sample", "tt sample 3 extra", "tt volts=2"):
+    for garbled in ("tt temp=85 sample", "tt sample 3 extra", "tt volts=2", ""):
         with pytest.raises(ValueError):
             datasheet.where_text({"where": garbled})
 

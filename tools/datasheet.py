@@ -197,6 +197,8 @@ def where_text(record):
     if "," in where:
         return where
     words = where.split()
+    if not words:
+        raise ValueError("a figure with no place")
     text = [words[0]]
     rest = words[1:]
     if rest and rest[0].startswith("temp="):
