@@ -161,9 +161,9 @@ table above.
 
 ## CI time
 
-The clean-clone CI run of 002fff3 took 16.7 minutes on this 8-core machine and 113.3
-CPU-minutes in all (111.4 user and 2.0 sys, as `time` printed them), within the budget of 30
-minutes and 180 CPU-minutes; the ngspice runs of the command benches took 83.4 of them. Every
+The clean-clone CI run of df3d2f4 took 16.6 minutes on this 8-core machine and 113.8
+CPU-minutes in all (111.8 user and 1.9 sys, as `time` printed them), within the budget of 30
+minutes and 180 CPU-minutes; the ngspice runs of the command benches took 82.5 of them. Every
 ngspice run is held to one thread (`num_threads=1` in each configuration's options), and the
 command benches run at most one ngspice run a core between them (dighop/benches/decks.py). A
 deck repeated within one sign-off run, such as the eight held codes of the clock, codes and hop
@@ -175,20 +175,20 @@ minutes of the ngspice runs that the command benches start, from that run
 
 | Bench | Corner: wall minutes / ngspice CPU minutes |
 |---|---|
-| clock | ff_hot 4.5 / 5.2, ss_cold 3.3 / 5.3, tt 3.9 / 5.1 |
-| codes | ff_hot 2.1 / 0.0, ss_cold 2.7 / 0.0, tt 2.7 / 0.0, tt samples 15.1 / 16.4 |
-| current | tt 1.9 / - |
-| dac | ff_hot 0.4 / -, ss_cold 0.3 / -, tt 0.3 / -, tt samples 6.1 / - |
-| flow | tt 1.1 / - |
-| hop | ff_hot 7.8 / 3.6, ss_cold 8.2 / 4.7, tt 8.4 / 4.3 |
-| jitter | ff_hot 8.7 / 3.1, ss_cold 8.1 / 1.7, tt 9.7 / 4.4 |
+| clock | ff_hot 3.8 / 4.8, ss_cold 2.9 / 4.4, tt 3.3 / 4.3 |
+| codes | ff_hot 2.2 / 0.0, ss_cold 2.3 / 0.0, tt 2.3 / 0.0, tt samples 14.0 / 14.7 |
+| current | tt 2.3 / - |
+| dac | ff_hot 0.4 / -, ss_cold 0.3 / -, tt 0.3 / -, tt samples 5.4 / - |
+| flow | tt 1.2 / - |
+| hop | ff_hot 6.7 / 3.8, ss_cold 7.8 / 5.0, tt 8.0 / 4.6 |
+| jitter | ff_hot 8.7 / 3.4, ss_cold 7.3 / 1.8, tt 10.4 / 5.0 |
 | logic | tt 0.0 / - |
-| model | ff_hot 5.4 / 1.9, ss_cold 6.5 / 1.9, tt 6.3 / 2.0 |
-| phase_noise | ff_hot 12.2 / 1.6, ss_cold 12.2 / 0.9, tt 13.9 / 2.4 |
+| model | ff_hot 6.0 / 2.0, ss_cold 6.5 / 2.0, tt 6.2 / 1.9 |
+| phase_noise | ff_hot 12.3 / 1.8, ss_cold 12.4 / 1.0, tt 13.7 / 2.4 |
 | reset | tt 0.0 / - |
-| startup | ff_hot 2.5 / -, ss_cold 1.7 / -, tt 2.2 / - |
-| trim | ff_hot_temp_-20 0.8 / 0.6, ff_hot_temp_-20 samples 6.1 / 6.0, ff_hot_temp_27 0.4 / 0.2, ff_hot_temp_85 0.7 / 0.2, ss_cold_temp_-20 1.1 / 0.4, ss_cold_temp_27 1.4 / 0.6, ss_cold_temp_85 0.9 / 0.4, ss_cold_temp_85 samples 5.9 / 5.7, tt_temp_-20 1.0 / 0.8, tt_temp_27 0.5 / 0.0, tt_temp_85 0.9 / 0.5 |
-| trim_supply | ff_hot 10.8 / 0.9, ss_cold 11.3 / 1.3, tt 11.7 / 1.2 |
+| startup | ff_hot 2.9 / -, ss_cold 2.0 / -, tt 2.5 / - |
+| trim | ff_hot_temp_-20 1.0 / 0.5, ff_hot_temp_-20 samples 6.5 / 6.2, ff_hot_temp_27 0.6 / 0.4, ff_hot_temp_85 0.7 / 0.2, ss_cold_temp_-20 1.0 / 0.6, ss_cold_temp_27 0.7 / 0.2, ss_cold_temp_85 1.0 / 0.4, ss_cold_temp_85 samples 6.5 / 6.3, tt_temp_-20 0.8 / 0.4, tt_temp_27 0.4 / 0.4, tt_temp_85 1.0 / 0.4 |
+| trim_supply | ff_hot 10.8 / 1.1, ss_cold 11.8 / 1.5, tt 11.6 / 1.3 |
 | vtoi_loop | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
 | bank_steps | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
 | comp_hi_noise | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
