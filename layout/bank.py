@@ -150,13 +150,16 @@ def switch(cell, x0, unit):
     for x in p_gates:
         rect(cell, POLY, x - 0.175, 4.15, x + 0.175, P_BOTTOM + 2.13)
     rect(cell, POLY, p_gates[0] - 0.175, 4.15, p_gates[-1] + 0.175, 4.37)
-    rect(cell, LVTN, x0 - 0.13, 4.37, x0 + 4.53, P_BOTTOM + 2.13)
+    # low-Vt mark 0.18 past the gates above and below (lvtn.4b) and 0.25 short of the next
+    # slice's PMOS diffusion (lvtn.3b)
+    rect(cell, LVTN, x0 - 0.13, P_BOTTOM - 0.18, x0 + 4.5, P_BOTTOM + 2.18)
     strips = [contacts(cell, x, P_BOTTOM, P_BOTTOM + 2.0) for x in columns]
 
     # NMOS of the transmission gate (low Vt) and the hold switch
     rect(cell, DIFF, x0, N_BOTTOM, x0 + 1.55, N_BOTTOM + 1.0)
     rect(cell, POLY, x0 + 0.7, N_BOTTOM - 0.13, x0 + 0.85, ON_Y)
-    rect(cell, LVTN, x0 - 0.13, N_BOTTOM - 0.13, x0 + 1.68, N_BOTTOM + 1.13)
+    # low-Vt mark 0.18 past the gate above and below (lvtn.4b)
+    rect(cell, LVTN, x0 - 0.13, N_BOTTOM - 0.18, x0 + 1.68, N_BOTTOM + 1.18)
     rect(cell, DIFF, x0 + 2.85, N_BOTTOM, x0 + 4.4, N_BOTTOM + 1.0)
     rect(cell, POLY, x0 + 3.55, N_BOTTOM - 0.13, x0 + 3.7, 3.9)
     rect(cell, POLY, x0 + 3.45, 3.9, x0 + 3.8, 4.15)

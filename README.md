@@ -202,6 +202,15 @@ configuration (signoff/dighop_bank.toml, dighop_comp_hi.toml, dighop_comp_lo.tom
 also holds the cell's own row on its extracted netlist, and every bench of the clock in
 signoff/dighop.toml simulates these extracted netlists in place of the schematics.
 
+The sign-off DRC leaves out the kit's front-end rules, the low-Vt mark's among them, so
+tools/kit_drc.py runs the kit's full KLayout deck (sky130A.lydrc with its FEOL group switched
+on, in a copy outside the project) on each drawn cell, and tests/test_kit_drc.py fails on any
+finding. It finds none on comp_hi and comp_lo. On the bank it finds only edge pairs of the
+wide-metal spacing rules (m3.3ab 2, m4.5ab 19) whose two edges lie on one line, where a met3 or
+met4 strap leaves a plate wider than 3 um; they are zero apart, are printed as joints and are
+not failed. A planted fault in signoff/dighop_bank.toml draws the bank's low-Vt mark 0.13 um
+past its gates, which the deck finds as 70 lvtn.4b edges.
+
 | Cell | Size | Drawing | Own row |
 |---|---|---|---|
 | bank | 94 x 60 um | base quarters at the centre, unit halves point-symmetric about it, dummy ring, bottom plates at VSS | worst capacitance step against its nominal share |
@@ -268,6 +277,7 @@ Sign-off needs these on the PATH or under `PDK_ROOT`:
 | Icarus Verilog | the real-number model, the sequencer's bench and its reset test |
 | OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) | the sequencer's flow on sky130hd (`make flow`) |
 | Yosys with read_slang built in | the sequencer in sky130_fd_sc_hd cells |
+| KLayout | the kit's full rule deck on the drawn cells (tools/kit_drc.py) |
 | Python 3 with numpy, matplotlib, pytest and gdstk | measurements, plots, tests and the layout script |
 | sky130A under `PDK_ROOT` (default /opt/pdk) | models, cells and rule decks |
 
@@ -290,6 +300,6 @@ every configuration, and prints that list.
 | benches/ | ngspice testbenches |
 | dighop/ | Measurement code and the benches' post-processing |
 | layout/ | The gdstk scripts of the drawn cells (bank, comp_hi, comp_lo) and the kit's layers |
-| tools/ | gm/ID tables, wire loads, the sequencer's cell netlist, the discharge plot, the LFSR stage comparison |
+| tools/ | gm/ID tables, wire loads, the sequencer's cell netlist, the discharge plot, the LFSR stage comparison, the kit's KLayout deck on the drawn cells |
 | tests/ | Tests of the measurement code, and the planted faults in tests/faults |
 | doc/ | Design review, design failures, wire-load rule, the model, the LFSR stages, plots |
