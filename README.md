@@ -161,10 +161,16 @@ table above.
 
 ## CI time
 
-The clean-clone CI run of df3d2f4 took 16.6 minutes on this 8-core machine and 113.8
-CPU-minutes in all (111.8 user and 1.9 sys, as `time` printed them), within the budget of 30
-minutes and 180 CPU-minutes; the ngspice runs of the command benches took 82.5 of them. Every
-ngspice run is held to one thread (`num_threads=1` in each configuration's options), and the
+The clean-clone CI run of 1dbd604 took 62.0 minutes on this machine's 8 cores (AMD EPYC at
+2.0 GHz) and 436.9 CPU-minutes in all (433.1 user and 3.9 sys, as `time` printed them), over
+the budget of 30 minutes and 180 CPU-minutes, and the ngspice runs of the command benches took
+332.2 of them. On the machine before, the same decks on the same netlists took 18.5 minutes and
+128.1 CPU-minutes (the clean-clone CI run of 90f0703). Here one held-code deck of the codes
+bench takes 38 s of CPU alone and 59 s among the others. The benches are not made cheaper
+yet, so the miss stands in signoff/pending as ci_time; at 436.9 CPU-minutes a 2-core machine
+would need over 200 minutes, past the 120 after which a run does not land.
+
+Every ngspice run is held to one thread (`num_threads=1` in each configuration's options), and the
 command benches run at most one ngspice run a core between them (dighop/benches/decks.py). A
 deck repeated within one sign-off run, such as the eight held codes of the clock, codes and hop
 benches or the trim at 27 C of every bench that trims, is simulated once and its outputs are
@@ -175,22 +181,22 @@ minutes of the ngspice runs that the command benches start, from that run
 
 | Bench | Corner: wall minutes / ngspice CPU minutes |
 |---|---|
-| clock | ff_hot 3.8 / 4.8, ss_cold 2.9 / 4.4, tt 3.3 / 4.3 |
-| codes | ff_hot 2.2 / 0.0, ss_cold 2.3 / 0.0, tt 2.3 / 0.0, tt samples 14.0 / 14.7 |
-| current | tt 2.3 / - |
-| dac | ff_hot 0.4 / -, ss_cold 0.3 / -, tt 0.3 / -, tt samples 5.4 / - |
-| flow | tt 1.2 / - |
-| hop | ff_hot 6.7 / 3.8, ss_cold 7.8 / 5.0, tt 8.0 / 4.6 |
-| jitter | ff_hot 8.7 / 3.4, ss_cold 7.3 / 1.8, tt 10.4 / 5.0 |
+| clock | ff_hot 14.1 / 19.2, ss_cold 12.1 / 16.6, tt 13.7 / 17.6 |
+| codes | ff_hot 8.7 / 0.0, ss_cold 6.8 / 0.0, tt 8.6 / 0.0, tt samples 57.4 / 61.6 |
+| current | tt 6.8 / - |
+| dac | ff_hot 0.8 / -, ss_cold 1.0 / -, tt 1.0 / -, tt samples 18.2 / - |
+| flow | tt 3.4 / - |
+| hop | ff_hot 31.7 / 15.1, ss_cold 30.0 / 19.2, tt 29.9 / 18.7 |
+| jitter | ff_hot 34.8 / 14.0, ss_cold 27.9 / 8.2, tt 37.8 / 18.5 |
 | logic | tt 0.0 / - |
-| model | ff_hot 6.0 / 2.0, ss_cold 6.5 / 2.0, tt 6.2 / 1.9 |
-| phase_noise | ff_hot 12.3 / 1.8, ss_cold 12.4 / 1.0, tt 13.7 / 2.4 |
+| model | ff_hot 24.6 / 8.8, ss_cold 26.8 / 8.4, tt 23.5 / 7.6 |
+| phase_noise | ff_hot 47.7 / 5.7, ss_cold 48.5 / 3.6, tt 52.6 / 7.7 |
 | reset | tt 0.0 / - |
-| startup | ff_hot 2.9 / -, ss_cold 2.0 / -, tt 2.5 / - |
-| trim | ff_hot_temp_-20 1.0 / 0.5, ff_hot_temp_-20 samples 6.5 / 6.2, ff_hot_temp_27 0.6 / 0.4, ff_hot_temp_85 0.7 / 0.2, ss_cold_temp_-20 1.0 / 0.6, ss_cold_temp_27 0.7 / 0.2, ss_cold_temp_85 1.0 / 0.4, ss_cold_temp_85 samples 6.5 / 6.3, tt_temp_-20 0.8 / 0.4, tt_temp_27 0.4 / 0.4, tt_temp_85 1.0 / 0.4 |
-| trim_supply | ff_hot 10.8 / 1.1, ss_cold 11.8 / 1.5, tt 11.6 / 1.3 |
-| vtoi_loop | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
-| bank_steps | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
+| startup | ff_hot 11.8 / -, ss_cold 8.0 / -, tt 10.3 / - |
+| trim | ff_hot_temp_-20 3.4 / 3.0, ff_hot_temp_-20 samples 28.0 / 25.8, ff_hot_temp_27 1.2 / 0.0, ff_hot_temp_85 6.1 / 0.8, ss_cold_temp_-20 4.9 / 2.6, ss_cold_temp_27 4.4 / 1.8, ss_cold_temp_85 3.1 / 1.5, ss_cold_temp_85 samples 27.4 / 27.0, tt_temp_-20 3.9 / 3.3, tt_temp_27 1.8 / 0.0, tt_temp_85 3.4 / 1.7 |
+| trim_supply | ff_hot 42.8 / 4.0, ss_cold 46.2 / 5.5, tt 45.4 / 5.0 |
+| vtoi_loop | ff_hot 0.1 / -, ss_cold 0.1 / -, tt 0.1 / - |
+| bank_steps | ff_hot 0.1 / -, ss_cold 0.1 / -, tt 0.1 / - |
 | comp_hi_noise | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
 | comp_lo_noise | ff_hot 0.0 / -, ff_hot_vdd_1.62 0.0 / -, ss_cold 0.0 / -, ss_cold_vdd_1.62 0.0 / -, tt 0.0 / -, tt_vdd_1.62 0.0 / - |
 
