@@ -228,6 +228,7 @@ Stacked twin diodes run weak
 Low-Vt mark short of the bank's transmission gates
    The LVTN rectangles over the bank's low-Vt switch PMOS and NMOS ended 0.13 um past the
    gates' ends, where the kit's rule lvtn.4b asks 0.18 um: 70 edges in the kit's KLayout deck
-   with its front-end rules, which the sign-off DRC does not run. Both marks now reach 0.18 um
+   with its front-end rules (tools/kit_drc.py on the bank of 90f0703), which the sign-off DRC
+   does not run. Both marks now reach 0.18 um
    past the gates, and the PMOS mark ends 0.25 um short of the next slice's PMOS diffusion
    (lvtn.3b asks 0.235 um). tools/kit_drc.py runs that deck on every drawn cell in the tests.

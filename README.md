@@ -161,14 +161,15 @@ table above.
 
 ## CI time
 
-The clean-clone CI run of 1dbd604 took 62.0 minutes on this machine's 8 cores (AMD EPYC at
-2.0 GHz) and 436.9 CPU-minutes in all (433.1 user and 3.9 sys, as `time` printed them), over
+The clean-clone CI run of 519d6d4 took 54.6 minutes on this machine's 8 cores (AMD EPYC at
+2.0 GHz) and 384.7 CPU-minutes in all (381.4 user and 3.3 sys, as `time` printed them), over
 the budget of 30 minutes and 180 CPU-minutes, and the ngspice runs of the command benches took
-332.2 of them. On the machine before, the same decks on the same netlists took 18.5 minutes and
+290.3 of them. On the machine before, the same decks on the same netlists took 18.5 minutes and
 128.1 CPU-minutes (the clean-clone CI run of 90f0703). Here one held-code deck of the codes
-bench takes 38 s of CPU alone and 59 s among the others. The benches are not made cheaper
-yet, so the miss stands in signoff/pending as ci_time; at 436.9 CPU-minutes a 2-core machine
-would need over 200 minutes, past the 120 after which a run does not land.
+bench (tt sample 2, code 0) took 38 s when it ran alone on a copy of its folder, and 41 to 59 s
+among the others in the runs of 1dbd604 and 519d6d4. The benches are not made cheaper yet, so the miss stands in
+signoff/pending as ci_time; at 384.7 CPU-minutes a 2-core machine would need over 190
+minutes, past the 120 after which a run does not land.
 
 Every ngspice run is held to one thread (`num_threads=1` in each configuration's options), and the
 command benches run at most one ngspice run a core between them (dighop/benches/decks.py). A
@@ -181,22 +182,22 @@ minutes of the ngspice runs that the command benches start, from that run
 
 | Bench | Corner: wall minutes / ngspice CPU minutes |
 |---|---|
-| clock | ff_hot 14.1 / 19.2, ss_cold 12.1 / 16.6, tt 13.7 / 17.6 |
-| codes | ff_hot 8.7 / 0.0, ss_cold 6.8 / 0.0, tt 8.6 / 0.0, tt samples 57.4 / 61.6 |
-| current | tt 6.8 / - |
-| dac | ff_hot 0.8 / -, ss_cold 1.0 / -, tt 1.0 / -, tt samples 18.2 / - |
-| flow | tt 3.4 / - |
-| hop | ff_hot 31.7 / 15.1, ss_cold 30.0 / 19.2, tt 29.9 / 18.7 |
-| jitter | ff_hot 34.8 / 14.0, ss_cold 27.9 / 8.2, tt 37.8 / 18.5 |
+| clock | ff_hot 15.7 / 18.3, ss_cold 11.3 / 17.4, tt 13.7 / 17.5 |
+| codes | ff_hot 6.4 / 0.0, ss_cold 8.1 / 0.0, tt 8.2 / 0.0, tt samples 51.9 / 53.7 |
+| current | tt 5.0 / - |
+| dac | ff_hot 0.9 / -, ss_cold 0.8 / -, tt 0.8 / -, tt samples 18.2 / - |
+| flow | tt 2.7 / - |
+| hop | ff_hot 26.4 / 13.4, ss_cold 30.1 / 17.4, tt 26.7 / 15.0 |
+| jitter | ff_hot 29.3 / 11.3, ss_cold 26.9 / 5.9, tt 33.1 / 14.2 |
 | logic | tt 0.0 / - |
-| model | ff_hot 24.6 / 8.8, ss_cold 26.8 / 8.4, tt 23.5 / 7.6 |
-| phase_noise | ff_hot 47.7 / 5.7, ss_cold 48.5 / 3.6, tt 52.6 / 7.7 |
+| model | ff_hot 18.9 / 7.1, ss_cold 21.0 / 6.4, tt 22.9 / 6.3 |
+| phase_noise | ff_hot 41.5 / 5.2, ss_cold 42.3 / 3.1, tt 46.5 / 7.0 |
 | reset | tt 0.0 / - |
-| startup | ff_hot 11.8 / -, ss_cold 8.0 / -, tt 10.3 / - |
-| trim | ff_hot_temp_-20 3.4 / 3.0, ff_hot_temp_-20 samples 28.0 / 25.8, ff_hot_temp_27 1.2 / 0.0, ff_hot_temp_85 6.1 / 0.8, ss_cold_temp_-20 4.9 / 2.6, ss_cold_temp_27 4.4 / 1.8, ss_cold_temp_85 3.1 / 1.5, ss_cold_temp_85 samples 27.4 / 27.0, tt_temp_-20 3.9 / 3.3, tt_temp_27 1.8 / 0.0, tt_temp_85 3.4 / 1.7 |
-| trim_supply | ff_hot 42.8 / 4.0, ss_cold 46.2 / 5.5, tt 45.4 / 5.0 |
+| startup | ff_hot 10.7 / -, ss_cold 6.8 / -, tt 8.7 / - |
+| trim | ff_hot_temp_-20 3.4 / 1.3, ff_hot_temp_-20 samples 22.9 / 21.7, ff_hot_temp_27 2.5 / 1.6, ff_hot_temp_85 2.5 / 0.7, ss_cold_temp_-20 2.6 / 2.4, ss_cold_temp_27 2.6 / 0.8, ss_cold_temp_85 4.4 / 1.6, ss_cold_temp_85 samples 23.1 / 22.8, tt_temp_-20 4.2 / 1.7, tt_temp_27 2.3 / 1.2, tt_temp_85 3.4 / 1.5 |
+| trim_supply | ff_hot 36.7 / 3.6, ss_cold 40.8 / 5.5, tt 40.8 / 4.6 |
 | vtoi_loop | ff_hot 0.1 / -, ss_cold 0.1 / -, tt 0.1 / - |
-| bank_steps | ff_hot 0.1 / -, ss_cold 0.1 / -, tt 0.1 / - |
+| bank_steps | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
 | comp_hi_noise | ff_hot 0.0 / -, ss_cold 0.0 / -, tt 0.0 / - |
 | comp_lo_noise | ff_hot 0.0 / -, ff_hot_vdd_1.62 0.0 / -, ss_cold 0.0 / -, ss_cold_vdd_1.62 0.0 / -, tt 0.0 / -, tt_vdd_1.62 0.0 / - |
 
@@ -211,11 +212,13 @@ signoff/dighop.toml simulates these extracted netlists in place of the schematic
 The sign-off DRC leaves out the kit's front-end rules, the low-Vt mark's among them, so
 tools/kit_drc.py runs the kit's full KLayout deck (sky130A.lydrc with its FEOL group switched
 on, in a copy outside the project) on each drawn cell, and tests/test_kit_drc.py fails on any
-finding. It finds none on comp_hi and comp_lo. On the bank it finds only edge pairs of the
-wide-metal spacing rules (m3.3ab 2, m4.5ab 19) whose two edges lie on one line, where a met3 or
-met4 strap leaves a plate wider than 3 um; they are zero apart, are printed as joints and are
-not failed. A planted fault in signoff/dighop_bank.toml draws the bank's low-Vt mark 0.13 um
-past its gates, which the deck finds as 70 lvtn.4b edges.
+finding. Run on the cells of 1dbd604 (`python3 tools/kit_drc.py build/gds/*.gds`), it finds
+none on comp_hi and comp_lo. On the bank it finds only edge pairs of the wide-metal spacing
+rules (m3.3ab 2, m4.5ab 19) whose two edges lie on one line, where a met3 or met4 strap leaves
+a plate wider than 3 um; they are zero apart, are printed as joints and are not failed. A
+planted fault in signoff/dighop_bank.toml draws the bank's low-Vt mark 0.13 um past its
+gates, which the deck finds as 70 lvtn.4b edges (the faults check of dighop_bank, passed in
+the clean-clone CI runs of 1dbd604 and 519d6d4).
 
 | Cell | Size | Drawing | Own row |
 |---|---|---|---|
